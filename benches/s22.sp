@@ -1,0 +1,46 @@
+frieze_upmix output reflection with the LO running
+* ----------------------------------------------------------------------------
+* s22.sp    1.9 GHz test wave from the 50 ohm port
+* ----------------------------------------------------------------------------
+.include $ROOT/cells/frieze_upmix.sp
+
+* Supply rail and package
+vsup  rail 0    {vdd}
+rpkg  rail vpk  0.1
+lpkg  vpk  vcc  1n
+rend  rail en   20
+iref  rail iref 200u
+rref  rail iref 1meg
+
+* IF terminated, no drive
+rifp  ifp  bifp 50
+rifm  ifm  bifm 50
+cifp  bifp 0    1n
+cifm  bifm 0    1n
+
+* LO, -3 dBm available from 50 ohm
+.param plo = -3
+.param alo = {sqrt(8*50*1e-3*10**(plo/10))}
+vlos  slo  0    dc 0 sin(0 {alo} 1.8e9)
+rlos  slo  blo  50
+clos  blo  lo   1n
+
+* Test wave, -30 dBm available from the 50 ohm port
+* vport reads the current into the RF pin
+.param ptest = -30
+.param atest = {sqrt(8*50*1e-3*10**(ptest/10))}
+vtest stest 0   dc 0 sin(0 {atest} 1.9e9)
+rtest stest prt 50
+vport prt  rf   0
+
+xdut  vcc 0 en iref ifp ifm lo rf frieze_upmix
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noinit
+tran 2p 30n 0 5p
+wrdata s22.txt v(rf) i(vport)
+.endc
+.end

@@ -4,7 +4,7 @@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := tran s22 stab enable
 
 .PHONY: all characterise probes typical test signoff check

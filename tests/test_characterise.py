@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from upmix import characterise
-from upmix.characterise import (SimulationError, at_currents, read_wrdata,
+from upmix.characterise import (SimulationError, at_currents, read_columns,
                                 transit_frequency, write_table)
 
 AC_NAMES = ["frequency", "mag(vce#branch)", "mag(vbs#branch)"]
@@ -90,7 +90,7 @@ def test_parser_reads_wrdata(tmp_path):
     path.write_text(" frequency  mag(vce#branch)  mag(vbs#branch)\n"
                     " 1.00000000e+08  5.04745721e+02  1.00001008e+00 \n"
                     " 1.77827941e+08  4.89669388e+02  1.00000855e+00 \n")
-    data = read_wrdata(path, AC_NAMES)
+    data = read_columns(path, AC_NAMES)
     assert data.shape == (2, 3)
     assert data[1, 1] == pytest.approx(489.669388)
 
@@ -107,12 +107,12 @@ def test_parser_rejects_garbled_output(tmp_path, text):
     path = tmp_path / "ac_00.txt"
     path.write_text(text)
     with pytest.raises(SimulationError):
-        read_wrdata(path, AC_NAMES)
+        read_columns(path, AC_NAMES)
 
 
 def test_parser_rejects_missing_output(tmp_path):
     with pytest.raises(SimulationError):
-        read_wrdata(tmp_path / "absent.txt", AC_NAMES)
+        read_columns(tmp_path / "absent.txt", AC_NAMES)
 
 # ============================================================================
 # CSV writer

@@ -14,6 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
+from upmix.wrdata import read_wrdata
+
 # ============================================================================
 # Sweep plan
 # ============================================================================
@@ -145,37 +147,15 @@ def run_ngspice(deck, folder, name):
         raise SimulationError(f"ngspice failed on {deck_path}: {detail}")
 
 
-def read_wrdata(path, names):
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"missing simulator output: {path}")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines:
-        raise SimulationError(f"empty simulator output: {path}")
-
-    header = lines[0].split()
-    if header != list(names):
-        raise SimulationError(f"unexpected columns in {path}: {header}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(names):
-            raise SimulationError(f"{path}:{number}: expected {len(names)} "
-                                  f"columns, found {len(fields)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise SimulationError(f"{path}:{number}: not a number: {line.strip()}")
-
-    data = np.array(rows, dtype=float).reshape(-1, len(names))
-    if len(data) < 2:
-        raise SimulationError(f"too few rows in {path}")
-    if not np.all(np.isfinite(data)):
-        raise SimulationError(f"non-finite value in {path}")
-    return data
+def read_columns(path, names):
+    """Columns of a wrdata file as an array, scale first, in the order named."""
+    try:
+        data = read_wrdata(path, names[1:])
+    except ValueError as error:
+        raise SimulationError(f"simulator output: {error}") from None
+    if names[0] not in data:
+        raise SimulationError(f"{path}: scale column is not {names[0]}")
+    return np.column_stack([data[name] for name in names])
 
 
 # ============================================================================
@@ -234,7 +214,7 @@ def characterise_point(temp_c, vce_v, work, targets=IC_TARGETS_A):
     folder = Path(tempfile.mkdtemp(prefix=f"npn_{temp_c:g}C_{vce_v:g}V_", dir=work))
 
     run_ngspice(dc_deck(library, temp_c, vce_v), folder, "dc")
-    sweep = read_wrdata(folder / "dc.txt", ["v-sweep", "vce#branch", "vbe#branch"])
+    sweep = read_columns(folder / "dc.txt", ["v-sweep", "vce#branch", "vbe#branch"])
     vbe, ic, ib = sweep[:, 0], -sweep[:, 1], -sweep[:, 2]
     try:
         vbe_at, ib_at = at_currents(vbe, ic, ib, targets)
@@ -245,7 +225,7 @@ def characterise_point(temp_c, vce_v, work, targets=IC_TARGETS_A):
     ft = []
     for index in range(len(targets)):
         path = folder / ac_file(index)
-        data = read_wrdata(path, ["frequency", "mag(vce#branch)", "mag(vbs#branch)"])
+        data = read_columns(path, ["frequency", "mag(vce#branch)", "mag(vbs#branch)"])
         try:
             ft.append(transit_frequency(data[:, 0], data[:, 1] / data[:, 2]))
         except ValueError as error:

@@ -5,9 +5,9 @@ frieze-upmix design review
 1. Scope
 ========
 
-The plan was reviewed twice before design work. Both reviews read the plan
+The architecture was reviewed twice before design work. Both reviews read it
 and the specification and worked cases by hand, and neither simulated a
-circuit. Each case that held for the plan is listed below with its fix and
+circuit. Each case that held is listed below with its fix and
 with the run that now covers it. The figures come from ``signoff run
 signoff/frieze_upmix.toml`` on the schematic (estimated wire loads, no
 extracted layout) unless a row says otherwise.

@@ -9,7 +9,7 @@ charge to VB after EN rises, and the resistor capped QH's current at about
 2 mA, so VB slewed.
 
 ## Fix
-The resistor is 0.5 kohm, the plan's value. Settling is 752 ns at tt, 983 ns
+The resistor is now 0.5 kohm. Settling is 752 ns at tt, 983 ns
 at ss_cold and 582 ns at ff_hot, and QH's largest Vce is 1.34 V at ff_hot.
 The ss_cold figure leaves little margin. A further speed-up needs more
 helper current or a smaller board capacitor.

@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := tran s22 stab enable
 
-.PHONY: all characterise probes typical test signoff check
+.PHONY: all characterise probes typical test signoff check configs
 
 # ============================================================================
 # Generated views
@@ -37,6 +37,9 @@ signoff:
 	@for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+configs:
+	@echo $(CONFIGS)
 
 check: all test signoff
 	@echo "signoff/pending:"

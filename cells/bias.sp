@@ -60,22 +60,34 @@ xrce  CRE  VEE  VEE rsil w=2e-6 l=34.37e-6
 xcvce VCE  VEE  cap_cmim w=36.5e-6 l=36.5e-6
 
 * VLOB, the quad base level
-* Two Gm-unit replicas of VB (0.47 mA) and a buffer-unit replica of VLO
-* (0.3 mA) both sink through 0.93 kohm, so the level sits about 0.1 V under
+* Two Gm-unit replicas of VB (0.47 mA) and a delta-Vbe sink (0.42 mA at
+* 27 C) both sink through 0.84 kohm, so the level sits about 0.14 V under
 * the core outputs at tt. The VB share tracks the load drop over the rppd
-* corners; the VLO share grows with VCC, which lifts the quad at ff_hot
-* where its Vbe is smallest. The 1.4 and 1 kohm drops keep both sinks near
-* 1 V of Vce
-xrlob VCC  VLOB VEE rppd w=1e-6 l=3.343e-6
+* corners. The delta-Vbe share is Vt times a resistor ratio, so it grows
+* with temperature and hardly with VCC, and offsets the quad's own Vbe,
+* which is largest cold and smallest hot. The 1.4 kohm drop keeps the VB
+* sinks near 1 V of Vce
+xrlob VCC  VLOB VEE rppd w=1e-6 l=3.0e-6
 xrlbd VLOB SBC  VEE rppd w=1e-6 l=5.146e-6
 xqsb  SBC  VB   SBE  VEE npn13G2 Nx=1
 xrsbe SBE  VEE  VEE rppd w=2e-6 l=4.05e-6
 xqsc  SBC  VB   SCE  VEE npn13G2 Nx=1
 xrsce SCE  VEE  VEE rppd w=2e-6 l=4.05e-6
-xrlld VLOB SLC  VEE rppd w=1e-6 l=3.6e-6
-xqsl  SLC  SLB  SLE  VEE npn13G2 Nx=1
-xrslb VLO  SLB  VEE rppd w=1e-6 l=30.5e-6
-xrsle SLE  VEE  VEE rppd w=1e-6 l=10.06e-6
+
+* Delta-Vbe sink
+* 3.15 kohm from EN puts 0.49 mA into QPD. The VCC range moves it by 16 %,
+* which shifts the delta-Vbe by only 4 mV
+* Four units at a fifth of QPD's density put 53 mV across 128 ohm (4u wide),
+* which sinks 0.42 mA and sets 0.35 V of the VLOB drop at 27 C
+* 1.6 kohm under VLOB keeps the four units near 1 V of Vce
+xrpf  EN   PTB  VEE rppd w=1e-6 l=12e-6
+xqpd  PTB  PTB  VEE  VEE npn13G2 Nx=1
+xrptd VLOB PTC  VEE rppd w=1e-6 l=6e-6
+xqp1  PTC  PTB  PTE  VEE npn13G2 Nx=1
+xqp2  PTC  PTB  PTE  VEE npn13G2 Nx=1
+xqp3  PTC  PTB  PTE  VEE npn13G2 Nx=1
+xqp4  PTC  PTB  PTE  VEE npn13G2 Nx=1
+xrpte PTE  VEE  VEE rppd w=4e-6 l=1.7e-6
 
 * VEF, 0.32 V under VCC for the EF base
 * 0.32 V sets the CE near 1 V of Vce at ff_hot, so it peaks under 1.5 V with
@@ -93,4 +105,7 @@ cwx   IREF VEE 30f
 cwvb  VB   VEE 40f
 cwqhc QHC  VEE 10f
 cwen  EN   VEE 30f
+cwptb PTB  VEE 15f
+cwptc PTC  VEE 10f
+cwpte PTE  VEE 10f
 .ends bias

@@ -1,6 +1,6 @@
-=========================
+==========================
 frieze-upmix design review
-=========================
+==========================
 
 1. Scope
 ========
@@ -35,10 +35,10 @@ and its cover.
      - 50 ohm LO termination tapped 39 + 11 ohm, gain of about 4 from a
        185 ohm load over 30 ohm unbypassed emitter resistance, about 0.18 V
        peak at the quad.
-     - Row vce at every corner, met (largest 1.44 V at ff_hot). The
-       crossing runs meet row vce at every crossing (largest 1.27 V at slow
-       and cold with 2.625 V); three of the project's compression targets
-       miss there and are listed as pending (design note on crossing runs).
+     - Row vce at every corner, met (largest 1.43 V at ff_hot). The
+       crossing runs meet row vce at every crossing (largest 1.26 V at slow
+       and cold with 2.625 V); one of the project's compression targets
+       misses there and is listed as pending (design note on crossing runs).
    * - 2
      - A buffer biased from VB puts its emitter near 0.21 V and its DC Vce
        at 1.60 V to 1.81 V.
@@ -52,7 +52,7 @@ and its cover.
      - high
      - Every level sink has a resistor drop over it that keeps it near 1 V
        of Vce. Every bias unit is counted.
-     - Row vce, met, with vce_devices = 64, equal to the units of the
+     - Row vce, met, with vce_devices = 68, equal to the units of the
        simulated netlist.
    * - 4
      - The balun CE saturates at ss_cold from about -16 dBm of output, so
@@ -60,24 +60,24 @@ and its cover.
      - high
      - CE fed from the OUTM load midpoint, 10 mA in eight units each, and
        the stack levels of finding 11.
-     - Rows op1db_transistors (-2.02 dBm at ss_cold) and oip3_transistors
-       (10.1 dBm at ss_cold), met. The model rows op1db and oip3 wait for
-       the model bench and are pending.
+     - Rows op1db_transistors (-2.03 dBm at ss_cold) and oip3_transistors
+       (10.1 dBm at ss_cold), met. On the model fitted in the same run, rows
+       op1db (-2.17 dBm at ss_cold) and oip3 (10.3 dBm at ss_cold), met.
    * - 5
      - Two Gm units a side give a 77 uA sigma of the Gm current difference
        and a worst LO of -22 dBm to -24 dBm over 20 samples.
      - high
      - Twelve units a side at 0.235 mA, each with its own 560 ohm rppd
        emitter resistor, in two mirrored common-centroid rows.
-     - Row lo_leak_mismatch (20 seeds at tt), met, worst -35.3 dBm; 200
+     - Row lo_leak_mismatch (20 seeds at tt), met, worst -30.7 dBm; 200
        samples in finding 14.
    * - 6
      - The gain budget left out each unit's 28.5 ohm ohmic emitter
        resistance, so gain lands within 1 dB of the typical limit.
      - medium
      - G written with the ohmic resistance included; 17 mS a side.
-     - Rows cg_typ and cg on the extracted core, met (+1.72 dB at tt,
-       +1.11 dB at ff_hot), and row cg_core of the core's own
+     - Rows cg_typ and cg on the extracted core, met (+1.71 dB at tt,
+       +1.09 dB at ff_hot), and row cg_core of the core's own
        configuration.
    * - 7
      - The beta-helper loop has 7 to 36 degrees of phase margin with 10 pF
@@ -121,7 +121,7 @@ plan's review, in the same form.
        on it.
      - ``signoff run signoff/core.toml``: DRC clean, LVS match, row cg_core
        met at every corner. Rows cg, lo_leak and s22 met on the extracted
-       core. model_cg waits for the model bench.
+       core, and row model_cg met against it (0.034 dB at tt, the worst).
    * - 10
      - The ground port GND is node 0 in ngspice, so every bench has an ideal
        ground; with 100 pH of shared ground the LO at the RF port rises to
@@ -129,25 +129,27 @@ plan's review, in the same form.
      - high
      - Ground ports VEE and VEELO (LO termination and buffer), a package on
        VCC, VEE and VEELO in every bench.
-     - Rows lo_leak (-46.3 dBm worst, at ss_cold) and lo_leak_mismatch, met
+     - Rows lo_leak (-46.4 dBm worst, at ss_cold) and lo_leak_mismatch, met
        with the package in place. Design note on the LO return.
    * - 11
      - At ss_cold the quad falls to 0.10 V of Vce at the compression drive
        and OP1dB is about -3.2 dBm; the quad bases sit 0.16 V above the quad
        collectors.
      - high
-     - Quad bases biased from VLOB, a replica of the load drop that also
-       follows VCC; Gm degeneration 0.13 V; loads 220 ohm; LO AC-coupled.
-     - Rows compression_vce_floor (0.33 V at ff_hot against 0.3 V) and
-       op1db_transistors (-2.02 dBm at ss_cold against -2.5 dBm), met.
-       Design note on compression headroom, five recorded attempts.
+     - Quad bases biased from VLOB, a replica of the load drop with a
+       delta-Vbe share that follows temperature; Gm degeneration 0.13 V;
+       loads 220 ohm; LO AC-coupled.
+     - Rows compression_vce_floor (0.35 V at ff_hot against 0.3 V) and
+       op1db_transistors (-2.03 dBm at ss_cold against -2.5 dBm), met.
+       Design notes on compression headroom (five recorded attempts) and
+       on crossing runs (the delta-Vbe share).
    * - 12
      - The balun's EF and CE each peak at 1.5 V at 2.625 V with -4 dBm of
        output; the CE reached 1.64 V at tt.
      - high
      - VEF 0.32 V under VCC and a 32 ohm EF collector resistor decoupled by
        10 pF.
-     - Row compression_vce (1.46 V at ss_cold and ff_hot against 1.5 V),
+     - Row compression_vce (1.45 V at ss_cold and ff_hot against 1.5 V),
        met.
    * - 13
      - A balun that takes its gain from the CE cannot lower the core swing.
@@ -160,8 +162,8 @@ plan's review, in the same form.
      - medium
      - Mismatch run block by block: the Gm pair carries about 62 % of the
        mismatch power. Twelve Gm units a side.
-     - ``make mismatch`` (200 samples at tt): worst -32.8 dBm, none above
-       -25 dBm, spread 21.4 dB. Row
+     - ``make mismatch`` (200 samples at tt): worst -30.7 dBm, none above
+       -25 dBm, spread 23.0 dB. Row
        lo_leak_mismatch met. Design note on LO leakage under mismatch.
    * - 15
      - Vce extremes over a sweep that runs past compression are judged
@@ -187,6 +189,6 @@ plan's review, in the same form.
      - No fix with npn13G2 and resistors alone at a microampere disabled
        current. The 1.5 V row is held with EN asserted and settled.
      - The enable bench prints each unit's off-state and turn-on Vce, its
-       time above 1.5 V and its base resistance. The README states them
-       against the kit's BVCEO and BVCBO; the kit gives no figure for a
+       time above 1.5 V and its base resistance. The datasheet (section
+       3.2) states them against the kit's BVCEO and BVCBO; the kit gives no figure for a
        resistively tied base, so they are not shown safe.

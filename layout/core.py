@@ -344,7 +344,8 @@ for bottom, order, flipped in zip(gm_bottoms, GM_ROWS, (False, True)):
         else:
             x_unit, x_resistor = x, x + npn.width() + SPACE
         unit = Unit(x_unit, bottom + hang)
-        y = unit.emitter.center().y - head.center().y + resistor.dbbox().bottom
+        own_head = shapes(resistor, "Metal1.pin")[1]
+        y = unit.emitter.center().y - own_head.center().y + resistor.dbbox().bottom
         lower, upper = Part(resistor, x_resistor, y).ends()
 
         base, collector = buses["IF" + side], buses["C" + side]

@@ -32,26 +32,122 @@ def run(bench, folder, capsys):
 # s22
 # ============================================================================
 
-@pytest.mark.parametrize("load, expected", [(40.0, -19.085), (100.0, -9.542)])
-def test_s22_of_resistive_load(tmp_path, capsys, load, expected):
-    time = np.linspace(0, 30e-9, 30001)
-    emf = 0.02 * np.cos(2 * math.pi * post.F_RF * time)
-    voltage = emf * load / (load + 50)
-    write_columns(tmp_path / "s22.txt", ["time", "v(rf)", "i(vport)"],
-                  [time, voltage, voltage / load])
-    status, figures = run("s22", tmp_path, capsys)
-    assert status == 0
-    assert figures["s22_db"] == pytest.approx(expected, abs=0.05)
+# A different resistive load at every test tone, so a tone read at the wrong
+# frequency shows. 1.9 GHz is the third tone.
+S22_LOADS = (40.0, 60.0, 100.0, 30.0, 150.0)
 
 
-def test_s22_current_sign_matters(tmp_path, capsys):
-    time = np.linspace(0, 30e-9, 30001)
-    voltage = 0.02 * 40 / 90 * np.cos(2 * math.pi * post.F_RF * time)
-    write_columns(tmp_path / "s22.txt", ["time", "v(rf)", "i(vport)"],
-                  [time, voltage, -voltage / 40])
+def write_s22(folder, loads=S22_LOADS, emfs=None, sign=1.0):
+    time = np.arange(0, 40.001e-9, 1e-12)
+    emfs = emfs or [0.02] * len(post.S22_TONES)
+    voltage, current = np.zeros_like(time), np.zeros_like(time)
+    for freq, load, emf in zip(post.S22_TONES, loads, emfs):
+        wave = emf * load / (load + 50) * np.cos(2 * math.pi * freq * time)
+        voltage += wave
+        current += sign * wave / load
+    write_columns(folder / "s22.txt", ["time", "v(rf)", "i(vport)"], [time, voltage, current])
+
+
+def test_s22_of_resistive_loads(tmp_path, capsys):
+    write_s22(tmp_path)
     status, figures = run("s22", tmp_path, capsys)
     assert status == 0
-    assert figures["s22_db"] > 0
+    expected = [20 * math.log10(abs(load - 50) / (load + 50)) for load in S22_LOADS]
+    assert figures["s22_db"] == pytest.approx(-9.542, abs=0.01)
+    for index, freq in enumerate(post.S22_TONES):
+        assert figures[f"s22_freq_mhz_{index}"] == pytest.approx(freq / 1e6)
+        assert figures[f"s22_db_{index}"] == pytest.approx(expected[index], abs=0.01)
+
+
+def test_s22_refuses_reversed_current(tmp_path, capsys):
+    # the incident wave then misses -30 dBm at every tone
+    write_s22(tmp_path, sign=-1.0)
+    status, figures = run("s22", tmp_path, capsys)
+    assert status == 1
+    assert figures == {}
+
+
+@pytest.mark.parametrize("emfs", [[0.02, 0.02, 0.0, 0.02, 0.02],
+                                  [0.02, 0.04, 0.02, 0.02, 0.02]])
+def test_s22_refuses_wrong_test_wave(tmp_path, capsys, emfs):
+    write_s22(tmp_path, emfs=emfs)
+    status, figures = run("s22", tmp_path, capsys)
+    assert status == 1
+    assert figures == {}
+
+
+def test_s22_refuses_short_record(tmp_path, capsys):
+    write_s22(tmp_path)
+    path = tmp_path / "s22.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:30001]) + "\n")
+    status, figures = run("s22", tmp_path, capsys)
+    assert status == 1
+    assert figures == {}
+
+
+# ============================================================================
+# losweep
+# ============================================================================
+
+SWEEP_GAINS = (1.5, 1.0, 0.5, -0.5, -2.0)
+SWEEP_LEAKS = (-50.0, -45.0, -40.0, -35.0, -30.0)
+
+
+def peak_volts(dbm, ohms=50.0):
+    return math.sqrt(2 * ohms * 1e-3 * 10 ** (dbm / 10))
+
+
+def write_losweep(folder, lo_freqs=post.LO_SWEEP):
+    time = np.arange(0, 40.001e-9, 2.5e-12)
+    emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (post.P_LO_DBM / 10))
+    for step, f_lo in enumerate(lo_freqs):
+        usb = peak_volts(post.P_IF_DBM + SWEEP_GAINS[step])
+        leak = peak_volts(SWEEP_LEAKS[step])
+
+        # lower sideband and a 1.9 GHz spur at other levels, to be ignored
+        rf = (usb * np.cos(2 * math.pi * (f_lo + post.F_IF) * time + 0.3)
+              + leak * np.sin(2 * math.pi * f_lo * time)
+              + 0.05 * np.cos(2 * math.pi * (f_lo - post.F_IF) * time))
+        if post.F_RF not in (f_lo - post.F_IF, f_lo, f_lo + post.F_IF):
+            rf += 0.03 * np.cos(2 * math.pi * post.F_RF * time)
+        lo = emf * np.sin(2 * math.pi * f_lo * time)
+        write_columns(folder / f"losweep_{step}.txt", ["time", "v(rf)", "v(slo)"], [time, rf, lo])
+
+
+def test_losweep_reads_every_step(tmp_path, capsys):
+    write_losweep(tmp_path)
+    status, figures = run("losweep", tmp_path, capsys)
+    assert status == 0
+    assert len(figures) == 3 * len(post.LO_SWEEP)
+    for step, f_lo in enumerate(post.LO_SWEEP):
+        assert figures[f"lo_freq_mhz_{step}"] == pytest.approx(f_lo / 1e6)
+        assert figures[f"cg_db_{step}"] == pytest.approx(SWEEP_GAINS[step], abs=0.01)
+        assert figures[f"lo_leak_dbm_{step}"] == pytest.approx(SWEEP_LEAKS[step], abs=0.01)
+
+
+def test_losweep_refuses_step_at_wrong_lo(tmp_path, capsys):
+    # every step ran at 1.8 GHz, as if the LO frequency had not been altered
+    write_losweep(tmp_path, lo_freqs=[post.F_LO] * len(post.LO_SWEEP))
+    status, figures = run("losweep", tmp_path, capsys)
+    assert status == 1
+    assert figures == {}
+
+
+@pytest.mark.parametrize("fault", ["missing", "extra", "garbled"])
+def test_losweep_refuses_bad_steps(tmp_path, capsys, fault):
+    write_losweep(tmp_path)
+    if fault == "missing":
+        (tmp_path / "losweep_3.txt").unlink()
+    elif fault == "extra":
+        (tmp_path / "losweep_0.txt").rename(tmp_path / "losweep_5.txt")
+        write_losweep(tmp_path)
+    else:
+        path = tmp_path / "losweep_2.txt"
+        path.write_text(path.read_text().replace("e-", "x-", 1))
+    status, figures = run("losweep", tmp_path, capsys)
+    assert status == 1
+    assert figures == {}
 
 
 # ============================================================================
@@ -145,7 +241,8 @@ def test_twotone_product_at_floor_fails(tmp_path, capsys):
 # Failures print no figure
 # ============================================================================
 
-@pytest.mark.parametrize("bench", ["tran", "compress", "twotone", "s22", "stab", "enable"])
+@pytest.mark.parametrize("bench", ["tran", "compress", "twotone", "s22", "stab", "enable",
+                                   "losweep"])
 def test_missing_record_fails(tmp_path, capsys, bench):
     status, figures = run(bench, tmp_path, capsys)
     assert status == 1

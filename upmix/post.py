@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -39,6 +40,16 @@ FLOOR_MARGIN_DB = 10.0
 STEP_AT    = 20e-9
 ENABLE_AT  = 50e-9
 LINES      = ("vb", "vlo", "vce", "vlob", "vef")
+
+# Sweep tones sit on a 50 MHz grid, so a 20 ns window is coherent. It is
+# centred on tran's window because the LO leakage still drifts there by about
+# 0.035 dB/ns, and the sweep must reproduce tran's figures at 1.8 GHz.
+SWEEP_WINDOW = (15e-9, 35e-9)
+LO_SWEEP     = (1.70e9, 1.75e9, 1.80e9, 1.85e9, 1.90e9)
+P_LO_DBM     = -3.0
+S22_TONES    = (1.65e9, 1.75e9, 1.90e9, 2.00e9, 2.10e9)
+P_TEST_DBM   = -30.0
+SOURCE_TOLERANCE_DB = 0.1
 
 
 class Figures:
@@ -178,12 +189,58 @@ def twotone(folder, vdd, figures):
     figures.note(f"worse intercept on the {side} side")
 
 
-def s22(folder, vdd, figures):
-    data = read_wrdata(folder / "s22.txt", ["v(rf)", "i(vport)"])
+def _expect_steps(folder, stem, count):
+    found = sorted(path.stem for path in folder.glob(f"{stem}_*.txt"))
+    wanted = sorted(f"{stem}_{step}" for step in range(count))
+    if found != wanted:
+        raise ValueError(f"{stem} records {found}, expected {wanted}")
+
+
+def _check_level(name, watts, wanted_dbm):
+    level = 10 * math.log10(watts / 1e-3) if watts > 0 else -math.inf
+    if abs(level - wanted_dbm) > SOURCE_TOLERANCE_DB:
+        raise ValueError(f"{name} is at {level:.2f} dBm, not {wanted_dbm:g} dBm")
+
+
+def _reflections(record, tones):
+    """S22 in dB at each test tone, after checking the incident wave."""
+    data = read_wrdata(record, ["v(rf)", "i(vport)"])
     time = data["time"]
-    voltage = measure.tone(time, data["v(rf)"], F_RF, *WINDOW)
-    current = measure.tone(time, data["i(vport)"], F_RF, *WINDOW)
-    figures.add("s22_db", measure.reflection_db(voltage, current, R_LOAD))
+    result = {}
+    for freq in tones:
+        voltage = measure.tone(time, data["v(rf)"], freq, *SWEEP_WINDOW)
+        current = measure.tone(time, data["i(vport)"], freq, *SWEEP_WINDOW)
+        incident, _ = measure.port_waves(voltage, current, R_LOAD)
+        _check_level(f"incident wave at {freq / 1e6:g} MHz",
+                     abs(incident) ** 2 / 2, P_TEST_DBM)
+        result[freq] = measure.reflection_db(voltage, current, R_LOAD)
+    return result
+
+
+def s22(folder, vdd, figures):
+    reflection = _reflections(folder / "s22.txt", S22_TONES)
+    figures.add("s22_db", reflection[F_RF])
+    for index, freq in enumerate(S22_TONES):
+        figures.add(f"s22_freq_mhz_{index}", freq / 1e6)
+        figures.add(f"s22_db_{index}", reflection[freq])
+
+
+def losweep(folder, vdd, figures):
+    _expect_steps(folder, "losweep", len(LO_SWEEP))
+    for step, f_lo in enumerate(LO_SWEEP):
+        data = read_wrdata(folder / f"losweep_{step}.txt", ["v(rf)", "v(slo)"])
+        time, rf = data["time"], data["v(rf)"]
+
+        # The LO EMF must carry the whole drive at this step's frequency
+        emf = measure.tone(time, data["v(slo)"], f_lo, *SWEEP_WINDOW)
+        _check_level(f"step {step} LO at {f_lo / 1e6:g} MHz",
+                     abs(emf) ** 2 / (8 * R_LOAD), P_LO_DBM)
+
+        usb = measure.tone(time, rf, f_lo + F_IF, *SWEEP_WINDOW)
+        lo = measure.tone(time, rf, f_lo, *SWEEP_WINDOW)
+        figures.add(f"lo_freq_mhz_{step}", f_lo / 1e6)
+        figures.add(f"cg_db_{step}", measure.dbm(abs(usb), R_LOAD) - P_IF_DBM)
+        figures.add(f"lo_leak_dbm_{step}", measure.dbm(abs(lo), R_LOAD))
 
 
 def stab(folder, vdd, figures):
@@ -242,7 +299,7 @@ def enable(folder, vdd, figures):
 
 
 BENCHES = {"tran": tran, "compress": compress, "twotone": twotone, "s22": s22,
-           "stab": stab, "enable": enable}
+           "stab": stab, "enable": enable, "losweep": losweep}
 
 
 def main(argv=None):

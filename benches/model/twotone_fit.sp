@@ -1,0 +1,61 @@
+frieze_upmix two-tone for the model fit: IF tones at 90 and 110 MHz
+* ----------------------------------------------------------------------------
+* twotone_fit.sp    third-order products on transistors, 100 ns
+* ----------------------------------------------------------------------------
+.include $ROOT/cells/frieze_upmix.sp
+
+* Supply rail and package
+vsup  rail 0    {vdd}
+rpkg  rail vpk  0.1
+lpkg  vpk  vcc  1n
+rend  rail enp  20
+vend  enp  en   0
+iref  rail iref 200u
+rref  rail iref 1meg
+
+* Package grounds
+lvee  vee  0    0.1n
+lvlo  veelo 0   0.1n
+
+* Two IF tones from 2 x 50 ohm, -20 dBm available each
+* Tones 20 MHz apart keep the coherent window at 100 ns, a tenth of the 1 us
+* that 99 and 101 MHz need, which is left to the model.
+* The upper tone starts in antiphase, so the offsets that the two tones leave
+* on the 100 ns board coupling nearly cancel. A lone offset decays through the
+* window and spreads the LO into the product bins at about -82 dBm.
+* The window starts at 120 ns, after the bias lines have settled, so that a
+* core whose LO leakage is large still leaves its products above the floor.
+.param pif = -20
+.param aif = {sqrt(8*100*1e-3*10**(pif/10))/2}
+vifp1 sifp mifp dc 0 sin(0 {aif}  90e6)
+vifp2 mifp 0    dc 0 sin(0 {aif}  110e6 0 0 180)
+vifm1 sifm mifm dc 0 sin(0 {-aif} 90e6)
+vifm2 mifm 0    dc 0 sin(0 {-aif} 110e6 0 0 180)
+rifp  sifp bifp 50
+rifm  sifm bifm 50
+cifp  bifp ifp  1n
+cifm  bifm ifm  1n
+
+* LO, -3 dBm available from 50 ohm
+.param plo = -3
+.param alo = {sqrt(8*50*1e-3*10**(plo/10))}
+vlos  slo  0    dc 0 sin(0 {alo} 1.8e9)
+rlos  slo  blo  50
+clos  blo  lo   1n
+
+* RF load
+rload rf   0    50
+
+xdut  vcc vee veelo en iref ifp ifm lo rf frieze_upmix
+
+.save v(rf) v(sifp)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noinit
+tran 4p 220n 0 4p
+wrdata twotone_fit.txt v(rf) v(sifp)
+.endc
+.end

@@ -32,7 +32,7 @@ Gilbert core and the balun are drawn as one cell, `core`.
 
 | Block | File | Contents |
 |-------|------|----------|
-| bias | `cells/bias.sp` | reference QR with beta-helper QH driving VB, replica lines VLO and VCE, the quad base level VLOB sunk by VB and VLO replicas, the EF base level VEF 0.32 V under VCC, EN pull-down and VB bleed |
+| bias | `cells/bias.sp` | reference QR with beta-helper QH driving VB, replica lines VLO and VCE, the quad base level VLOB sunk by VB replicas and a delta-Vbe sink, the EF base level VEF 0.32 V under VCC, EN pull-down and VB bleed |
 | lo_buffer | `cells/lo_buffer.sp` | tapped 39 + 11 ohm LO termination returned to VEELO, 2 pF coupling, common-emitter stage of four units at 4.7 mA, 2 pF output coupling |
 | gilbert_core | `cells/gilbert_core.sp` | Gm pair of twelve units a side at 0.235 mA with own 560 ohm emitter resistors, quad of four devices of three units biased from VLOB, split 220 ohm loads |
 | balun | `cells/balun.sp` | EF and CE of eight units each at 10 mA, 32 ohm EF collector resistor decoupled by 10 pF, R11 24 ohm, R12 15.6 ohm, 10 pF output DC block |
@@ -53,7 +53,7 @@ The top cell has the ports below, in this order.
 | VCC  | supply | 2.375 V to 2.625 V |
 | VEE  | ground | core, balun, bias and substrate ground |
 | VEELO | ground | return of the LO termination and the LO buffer emitters |
-| EN   | input | at the VCC level enables, low or open disables. EN feeds the bias lines and sources about 4.4 mA when high, so it must be driven from the VCC rail through at most 20 ohm |
+| EN   | input | at the VCC level enables, low or open disables. EN feeds the bias lines and sources about 4.8 mA when high, so it must be driven from the VCC rail through at most 20 ohm |
 | IREF | input | 200 uA reference current sunk by the part |
 | IFP, IFM | input | 100 MHz IF, 100 ohm differential, terminated to VB, to be AC-coupled (1 nF on the benches) |
 | LO   | input | 1.8 GHz, 50 ohm, DC-grounded through its termination to VEELO |
@@ -68,7 +68,10 @@ buffer and the balun off when EN is low or open.
 ## 3. Results
 
 The figures below come from one run of `signoff run
-signoff/frieze_upmix.toml` on this tree. The core is simulated from its
+signoff/frieze_upmix.toml` on this tree, of 2026-12-24. The datasheet
+(`doc/datasheet.rst`) gives the same run's figures with their least and
+greatest values over the corners, its plots, the output noise estimate, the
+area and the behavioural model. The core is simulated from its
 extracted layout (capacitance extraction, signoff's Magic flow), and the bias
 bank and LO buffer from their schematics with estimated wire loads. The
 conditions are the acceptance drive: IF at -20 dBm available per tone, LO at
@@ -78,16 +81,25 @@ hbt bcs). Mismatch uses 20 fixed seeds at tt.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source, bench |
 |--------|-------|----|---------|--------|---------------|
-| Conversion gain | at least -1 dB at tt, -3 dB at every corner | +1.72 dB | +2.26 dB | +1.11 dB | extracted core, tran |
-| LO at the RF port | at most -25 dBm | -50.0 dBm | -46.3 dBm | -57.0 dBm | extracted core, tran |
-| LO at the RF port, worst of 20 mismatch samples | at most -25 dBm | -35.3 dBm | | | extracted core, tran |
+| Conversion gain | at least -1 dB at tt, -3 dB at every corner | +1.71 dB | +2.25 dB | +1.09 dB | extracted core, tran |
+| LO at the RF port | at most -25 dBm | -50.0 dBm | -46.4 dBm | -57.0 dBm | extracted core, tran |
+| LO at the RF port, worst of 20 mismatch samples | at most -25 dBm | -30.7 dBm | | | extracted core, tran |
 | S22 at 1.9 GHz | at most -8 dB | -12.4 dB | -11.9 dB | -12.0 dB | extracted core, s22 |
-| Largest HBT Vce over the run (64 units) | at most 1.5 V | 1.24 V | 1.13 V | 1.44 V | extracted core, tran |
-| Supply power | at most 100 mW at tt | 63.9 mW | | | extracted core, tran (judged at tt only) |
+| Largest HBT Vce over the run (68 units) | at most 1.5 V | 1.23 V | 1.14 V | 1.43 V | extracted core, tran |
+| Supply power | at most 100 mW at tt | 65.1 mW | | | extracted core, tran (judged at tt only) |
 | Beta-helper phase margin, from the loop gain | at least 45 degrees | 76.0 | 76.8 | 75.1 | extracted core, stab |
 | VCC current, EN low or open | at most 10 uA | under 1 nA | under 1 nA | under 1 nA | extracted core, enable |
-| Bias settling after EN rises | at most 1000 ns | 658 ns | 848 ns | 507 ns | extracted core, enable |
-| OIP3, OP1dB, model agreement | 6 dBm, -4 dBm, 0.5 dB | not built | | | model bench, pending |
+| Bias settling after EN rises | at most 1000 ns | 641 ns | 835 ns | 504 ns | extracted core, enable |
+| OIP3, tones at 99 and 101 MHz over 1 us | at least 6 dBm (stretch 10 dBm) | 10.7 dBm | 10.3 dBm | 10.6 dBm | model fitted in the same run, model |
+| Output 1 dB compression | at least -4 dBm | -1.59 dBm | -2.17 dBm | -1.31 dBm | model fitted in the same run, model |
+| Model conversion gain against the transistors | at most 0.5 dB | 0.034 dB | 0.032 dB | 0.026 dB | model and extracted core, model |
+
+OIP3, OP1dB and the model's agreement are judged on the Verilog-A model
+`models/frieze_upmix_model.va`. At each corner bench model (`python3 -m
+upmix.model`) runs the compression sweep, a two-tone run at 90 and 110 MHz,
+the output impedance and the LO drive on the transistors, fits every model
+parameter to them, and then runs the model through the same sources and load
+(datasheet, section 9).
 
 The project sets its own targets on the transistors, so that the model rows
 keep margin and no device is overstressed at the specification's compression
@@ -96,10 +108,10 @@ run.
 
 | Figure | Target | tt | ss_cold | ff_hot | Source, bench |
 |--------|--------|----|---------|--------|---------------|
-| Output 1 dB compression | at least -2.5 dBm | -1.36 dBm | -2.02 dBm | -1.08 dBm | extracted core, compress |
+| Output 1 dB compression | at least -2.5 dBm | -1.35 dBm | -2.03 dBm | -1.06 dBm | extracted core, compress |
 | OIP3, tones at 99 and 101 MHz over 1 us | at least 10 dBm | 10.5 dBm | 10.1 dBm | 10.4 dBm | extracted core, twotone |
-| Largest HBT Vce at -4 dBm of output | at most 1.5 V | 1.43 V | 1.46 V | 1.46 V | extracted core, compress |
-| Smallest quad or Gm Vce at -4 dBm of output | at least 0.3 V | 0.36 V | 0.39 V | 0.33 V | extracted core, compress |
+| Largest HBT Vce at -4 dBm of output | at most 1.5 V | 1.44 V | 1.45 V | 1.45 V | extracted core, compress |
+| Smallest quad or Gm Vce at -4 dBm of output | at least 0.3 V | 0.37 V | 0.38 V | 0.35 V | extracted core, compress |
 
 The beta-helper loop is opened at the helper's base with a series voltage
 and a shunt current injection, which together remove the probe's loading. It
@@ -126,13 +138,14 @@ unit.
 
 | Units | EN low or open | Above 1.5 V after EN rises | Base resistance, disabled |
 |-------|----------------|----------------------------|---------------------------|
-| LO buffer (4) | 2.63 V | 8 ns | 2.5 kohm to 3.3 kohm |
-| VLOB sinks, VB replicas (2) | 2.63 V | 378 ns | 0.4 kohm to 0.9 kohm |
-| VLOB and VEF sinks, VLO replicas (2) | 2.63 V | 4 ns | 7.9 kohm to 8.7 kohm |
-| Gm units (24) | 2.40 V | 313 ns | 0.46 kohm to 0.96 kohm |
+| LO buffer (4) | 2.63 V | 7 ns | 2.5 kohm to 3.3 kohm |
+| VLOB sinks, VB replicas (2) | 2.63 V | 375 ns | 0.4 kohm to 0.9 kohm |
+| VLOB delta-Vbe sink (4) | 2.63 V | 4 ns | 2.9 kohm to 3.7 kohm |
+| VEF sink, VLO replica (1) | 2.62 V | 3 ns | 7.9 kohm to 8.7 kohm |
+| Gm units (24) | 2.40 V | 295 ns | 0.46 kohm to 0.96 kohm |
 | CE units (8) | 2.42 V | 8 ns | 2.9 kohm to 3.7 kohm |
-| reference QR (1) | 1.08 V | 176 ns | 0.4 kohm to 0.9 kohm |
-| quad, EF, helper and replica lines (23) | 0.23 V or less | none | 0.5 kohm to 16 kohm |
+| reference QR (1) | 1.08 V | 177 ns | 0.4 kohm to 0.9 kohm |
+| quad, EF, helper, replica lines and delta-Vbe diode (24) | 0.23 V or less | none | 0.5 kohm to 16 kohm |
 
 The SG13G2 Process Specification (section 3.1, npn13g2) gives BVCEO of 1.4 V
 minimum (1.6 V target) with the base open and BVCBO of 3.8 V minimum. The
@@ -142,6 +155,19 @@ tied base, so these states are not shown to be safe here. The 1.5 V row of
 the specification is held with EN asserted and settled, as rows vce and
 compression_vce show. The Gm units and the VB-replica sinks stay above 1.5 V
 until VB has charged the board's IF coupling capacitors.
+
+### 3.3 Open items
+
+`signoff/pending` holds one item, which CI prints. It is a target of the
+project's own, not a row of the specification.
+
+| Item | Figure | Target | Best of three recorded attempts |
+|------|--------|--------|---------------------------------|
+| crossing_compression: output 1 dB compression on the transistors at the res_fast_hbt_slow crossing (res bcs, hbt wcs, 2.5 V, 27 C) | -3.07 dBm | at least -2.5 dBm | -2.52 dBm, not kept (design note on crossing runs) |
+
+The transistors' -3.07 dBm there still lies above the specification's
+-4 dBm, which is judged on the model at the three locked corners; the model
+bench was not run at the crossings.
 
 ## 4. Layout
 
@@ -176,15 +202,32 @@ configuration in `signoff/`, then the pending list):
 
     make check
 
+Each `signoff run` also plants three faults, each a patch in
+`tests/faults/` applied to a copy, that must fail a check that passes
+without it:
+
+| Fault | Caught by |
+|-------|-----------|
+| balun CE fed from OUTP instead of the OUTM midpoint, schematic and layout | row cg, `signoff/frieze_upmix.toml` |
+| Gm emitter resistors 1.65 um long instead of 4.05 um, schematic and layout | row op1db on the model, `signoff/frieze_upmix.toml` |
+| a broken common-centroid connection of the quad in the layout | LVS, `signoff/core.toml` |
+
+Make the datasheet plots in `doc/` from the last whole sign-off run, after
+running the LO frequency sweep and the noise bench (no row uses them, so the
+sign-off does not run them) at its three corners:
+
+    make datasheet
+
 Records outside CI: `make mismatch` (200 samples at tt) and `make crossings`
 (each bench at the crossings of the supply, temperature and process ranges,
 configuration `signoff/crossings/frieze_upmix_crossings.toml`). Every row of
-the specification holds at the crossings; three of the project's own
-compression targets miss there and are listed in `signoff/pending`, as the
+the specification holds at the crossings; one of the project's own
+compression targets misses there and is listed in `signoff/pending`, as the
 design note on crossing runs records.
 
-Both need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python
-module and the Python packages in `requirements.txt`. `.ci/run` installs
+Both need ngspice 45, OpenVAF (for the model), the IHP SG13G2 kit under
+`$PDK_ROOT`, KLayout's Python module and the Python packages in
+`requirements.txt`. `.ci/run` installs
 these packages and runs `make check`.
 
 ## 6. Layout of the repository
@@ -192,10 +235,11 @@ these packages and runs `make check`.
 | Path | Contents |
 |------|----------|
 | `cells/` | hand-written subcircuits |
-| `benches/` | ngspice decks (tran, s22, stab, compress, twotone, enable) and the generated Vce probe lists |
+| `benches/` | ngspice decks (tran, s22, stab, compress, twotone, enable, losweep, noise), the model bench's decks in `benches/model/` and the generated Vce probe lists |
+| `models/` | the Verilog-A behavioural model |
 | `layout/` | the core's layout script |
-| `upmix/` | characterisation, measurement, netlist, rule and bench post-processing code |
+| `upmix/` | characterisation, measurement, netlist, rule, model fit, model bench, datasheet plot and bench post-processing code |
 | `characterisation/` | generated npn13G2 unit tables |
 | `signoff/` | configurations, locked limits and the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review table, design notes and plots |
+| `doc/` | datasheet, design review table, design notes and plots |

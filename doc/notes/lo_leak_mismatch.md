@@ -64,7 +64,13 @@ The signed-off design (twelve Gm units, extracted core) gave, in one run of
 
 | Samples | Worst | Above -25 dBm | Spread | Standard deviation |
 |---------|-------|---------------|--------|--------------------|
-| 200 | -32.8 dBm (sample 151) | 0 | 21.4 dB | 5.0 dB |
+| 200 | -30.7 dBm (sample 17) | 0 | 23.0 dB | 5.1 dB |
+
+Before the delta-Vbe sink was added to the bias bank, the same seeds gave a
+worst of -32.8 dBm (sample 151) with a standard deviation of 5.0 dB. The
+sink's four units and diode take draws of their own, and the device order
+decides which draw each device takes (see below), so the two runs are not
+the same samples.
 
 Over the same 200 seeds the six-unit design on the extracted core gave a
 worst of -28.7 dBm with a standard deviation of 7.7 dB. The device order of a

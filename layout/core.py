@@ -4,11 +4,21 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
+
+# The kit's PCell library writes its preprocessed modules under fixed names
+# in the temporary folder and deletes them, so two layout runs at once (the
+# sign-off builds its faults in parallel) race on them. Each run takes a
+# folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="core_pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 sys.path += [str(KIT / "libs.tech/klayout/python"),

@@ -6,8 +6,8 @@ them at the same time, and one build stopped while importing the kit's
 PCell library: `FileNotFoundError: /tmp/via_stack_code_pre.py`. The library
 writes each preprocessed PCell module to the temporary folder under a fixed
 name, imports it and deletes it, so one build deleted the file that the other
-was about to read. Six `layout/core.py` runs started together failed twice in
-a row of this kind on the old script.
+was about to read. Of six `layout/core.py` runs started together with the
+old script, one stopped with the same error.
 
 ## Fix
 `layout/core.py` points Python's temporary folder at a folder of its own

@@ -110,7 +110,7 @@ def two_tone_record(path, tones, tone_volts, product_volts, floor_volts):
 @pytest.mark.parametrize("tones", [(90e6, 110e6), (110e6, 90e6)])
 def test_products_in_both_orders(tmp_path, tones):
     path = two_tone_record(tmp_path / "record.txt", (90e6, 110e6), (0.04, 0.03), (2e-4, 1e-4), 1e-6)
-    lower, upper, lower_im3, upper_im3, floor = model._checked_products(
+    lower, upper, lower_im3, upper_im3, floor = model.checked_products(
         path, tones, model.FIT_WINDOW, model.FIT_EMPTY)
     assert lower == pytest.approx(measure.dbm(0.04), abs=0.01)
     assert upper == pytest.approx(measure.dbm(0.03), abs=0.01)
@@ -122,7 +122,7 @@ def test_products_in_both_orders(tmp_path, tones):
 def test_products_near_floor_refused(tmp_path):
     path = two_tone_record(tmp_path / "record.txt", (90e6, 110e6), (0.04, 0.04), (1e-4, 1e-4), 5e-5)
     with pytest.raises(ValueError, match="floor"):
-        model._checked_products(path, (90e6, 110e6), model.FIT_WINDOW, model.FIT_EMPTY)
+        model.checked_products(path, (90e6, 110e6), model.FIT_WINDOW, model.FIT_EMPTY)
 
 
 def test_sweep_missing_step_refused(tmp_path):

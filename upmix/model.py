@@ -14,21 +14,14 @@ from pathlib import Path
 import numpy as np
 
 from upmix import fit, measure
-from upmix.post import SWEEP_WINDOW, Figures
+from upmix.post import (EMPTY_BINS, F_IF, F_LO, F_RF, FLOOR_MARGIN_DB, IF_TONES, P_IF_DBM,
+                         P_LO_DBM, R_LOAD, SWEEP_WINDOW, TWO_TONE_WINDOW, WINDOW, Figures,
+                         checked_products, products)
 from upmix.wrdata import read_wrdata
 
 # ============================================================================
 # Bench constants
 # ============================================================================
-
-F_IF                  = 100e6
-F_LO                  = 1.8e9
-F_RF                  = 1.9e9
-R_LOAD                = 50.0
-R_IF                  = 100.0
-WINDOW                = (20e-9, 30e-9)
-P_IF_DBM              = -20.0
-P_LO_DBM              = -3.0
 
 COMPRESS_STEPS        = 15
 LO_POWERS             = (-6.0, -4.5, -3.0, -1.5, 0.0)
@@ -37,12 +30,12 @@ FIT_TONES             = (90e6, 110e6)
 FIT_WINDOW            = (120e-9, 220e-9)
 FIT_EMPTY             = (1.88e9, 1.90e9, 1.92e9)
 
-MODEL_TONES           = (99e6, 101e6)
-MODEL_WINDOW          = (20e-9, 1.02e-6)
-MODEL_EMPTY           = (1.898e9, 1.900e9, 1.902e9)
+MODEL_TONES           = IF_TONES
+MODEL_WINDOW          = TWO_TONE_WINDOW
+MODEL_EMPTY           = EMPTY_BINS
 MODEL_TWO_TONE_DRIVES = (-30.0, -25.0, -20.0, -15.0, -10.0, -5.0)
 
-FLOOR_MARGIN_DB       = 10.0
+R_IF                  = 100.0
 WORKERS               = 3
 
 TOP_INCLUDE           = ".include $ROOT/cells/frieze_upmix.sp"
@@ -173,36 +166,6 @@ def sweep(folder, prefix, steps):
     return np.array(drive), np.array(power), np.array(usb), np.array(lo)
 
 
-def products(path, tones, window, empty):
-    """Tone and third-order product amplitudes at the load, floor checked.
-
-    Returns (lower tone, upper tone, lower product, upper product, floor),
-    all in dBm at the load.
-    """
-    low, high = sorted(tones)
-    rf_tones = (F_LO + low, F_LO + high)
-    rf_products = (F_LO + 2 * low - high, F_LO + 2 * high - low)
-    data = read_wrdata(path, ["v(rf)"])
-
-    def power(freq):
-        return measure.dbm(abs(measure.tone(data["time"], data["v(rf)"], freq, *window)), R_LOAD)
-
-    lower, upper = (power(freq) for freq in rf_tones)
-    lower_im3, upper_im3 = (power(freq) for freq in rf_products)
-    floor = max(power(freq) for freq in empty)
-    return lower, upper, lower_im3, upper_im3, floor
-
-
-def _checked_products(path, tones, window, empty):
-    found = products(path, tones, window, empty)
-    lower_im3, upper_im3, floor = found[2], found[3], found[4]
-    if min(lower_im3, upper_im3) < floor + FLOOR_MARGIN_DB:
-        raise ValueError(f"{path.name}: third-order products {lower_im3:.1f} and "
-                         f"{upper_im3:.1f} dBm lie within {FLOOR_MARGIN_DB} dB of the "
-                         f"floor at {floor:.1f} dBm")
-    return found
-
-
 def _amplitude(dbm):
     return math.sqrt(2 * R_LOAD * 1e-3 * 10 ** (dbm / 10))
 
@@ -225,7 +188,7 @@ def fit_transistors(folder, figures):
 
     # Two tones at 90 and 110 MHz
     path = folder / "twotone" / "twotone_fit.txt"
-    lower, upper, lower_im3, upper_im3, _ = _checked_products(path, FIT_TONES, FIT_WINDOW, FIT_EMPTY)
+    lower, upper, lower_im3, upper_im3, _ = checked_products(path, FIT_TONES, FIT_WINDOW, FIT_EMPTY)
     tone_amplitudes, _ = _if_drive(path, FIT_TONES, FIT_WINDOW)
     tone = fit.to_source((_amplitude(lower) + _amplitude(upper)) / 2, z_rf)
     product = fit.to_source((_amplitude(lower_im3) + _amplitude(upper_im3)) / 2, z_rf)
@@ -305,7 +268,7 @@ def measure_model(folder, transistor_cg, figures):
     for step, drive in enumerate(MODEL_TWO_TONE_DRIVES):
         path = folder / "model_twotone" / f"model_twotone_{step}.txt"
         if step == acceptance:
-            lower, upper, lower_im3, upper_im3, _ = _checked_products(
+            lower, upper, lower_im3, upper_im3, _ = checked_products(
                 path, MODEL_TONES, MODEL_WINDOW, MODEL_EMPTY)
             oip3, side = measure.two_tone_oip3(lower, upper, lower_im3, upper_im3)
             figures.add("oip3_dbm", oip3)

@@ -31,8 +31,7 @@ OUTPUT_AT_DBM = -4.0
 # which keep their names in the schematic and the extracted core alike
 CORE_NET   = re.compile(r"xgc[._]c[pm]$")
 
-TONES      = (1.899e9, 1.901e9)
-PRODUCTS   = (1.897e9, 1.903e9)
+IF_TONES   = (99e6, 101e6)
 EMPTY_BINS = (1.898e9, 1.900e9, 1.902e9)
 TWO_TONE_WINDOW = (20e-9, 1.02e-6)
 FLOOR_MARGIN_DB = 10.0
@@ -164,21 +163,41 @@ def compress(folder, vdd, figures):
     figures.add("vce_min_core_sweep_v", min(lowest))
 
 
-def twotone(folder, vdd, figures):
-    data = read_wrdata(folder / "twotone.txt", ["v(rf)"])
-    time, rf = data["time"], data["v(rf)"]
+def products(path, tones, window, empty):
+    """Two IF tones and their third-order products at the RF load, in dBm.
+
+    tones are the IF tones in either order; the RF tones sit at F_LO above
+    them. Returns (lower tone, upper tone, lower product, upper product,
+    floor), the floor being the largest of the empty bins.
+    """
+    low, high = sorted(tones)
+    data = read_wrdata(path, ["v(rf)"])
 
     def power(freq):
-        return measure.dbm(abs(measure.tone(time, rf, freq, *TWO_TONE_WINDOW)), R_LOAD)
+        return measure.dbm(abs(measure.tone(data["time"], data["v(rf)"], freq, *window)), R_LOAD)
 
-    lower, upper = (power(freq) for freq in TONES)
-    lower_im3, upper_im3 = (power(freq) for freq in PRODUCTS)
-    floor = max(power(freq) for freq in EMPTY_BINS)
+    lower, upper = (power(F_LO + freq) for freq in (low, high))
+    lower_im3, upper_im3 = (power(F_LO + freq) for freq in (2 * low - high, 2 * high - low))
+    floor = max(power(freq) for freq in empty)
+    return lower, upper, lower_im3, upper_im3, floor
+
+
+def checked_products(path, tones, window, empty):
+    """products(), refused when a product lies near the numerical floor."""
+    found = products(path, tones, window, empty)
+    lower_im3, upper_im3, floor = found[2:]
 
     # A product near the numerical floor gives no intercept at all
     if min(lower_im3, upper_im3) < floor + FLOOR_MARGIN_DB:
-        raise ValueError(f"third-order products {lower_im3:.1f} and {upper_im3:.1f} dBm "
-                         f"lie within {FLOOR_MARGIN_DB} dB of the floor at {floor:.1f} dBm")
+        raise ValueError(f"{path.name}: third-order products {lower_im3:.1f} and "
+                         f"{upper_im3:.1f} dBm lie within {FLOOR_MARGIN_DB} dB of the "
+                         f"floor at {floor:.1f} dBm")
+    return found
+
+
+def twotone(folder, vdd, figures):
+    lower, upper, lower_im3, upper_im3, floor = checked_products(
+        folder / "twotone.txt", IF_TONES, TWO_TONE_WINDOW, EMPTY_BINS)
     oip3, side = measure.two_tone_oip3(lower, upper, lower_im3, upper_im3)
     figures.add("tone_lower_dbm", lower)
     figures.add("tone_upper_dbm", upper)

@@ -163,7 +163,7 @@ project's own, not a row of the specification.
 
 | Item | Figure | Target | Best of three recorded attempts |
 |------|--------|--------|---------------------------------|
-| crossing_compression: output 1 dB compression on the transistors at the res_fast_hbt_slow crossing (res bcs, hbt wcs, 2.5 V, 27 C) | -3.07 dBm | at least -2.5 dBm | -2.52 dBm, not kept (design note on crossing runs) |
+| crossing_compression: output 1 dB compression on the transistors at the res_fast_hbt_slow crossing (res bcs, hbt wcs, 2.5 V, 27 C) | -3.07 dBm (extracted core, compress bench of `make crossings` on this tree) | at least -2.5 dBm | -2.52 dBm on a scratch copy, not kept (design note on crossing runs) |
 
 The transistors' -3.07 dBm there still lies above the specification's
 -4 dBm, which is judged on the model at the three locked corners; the model

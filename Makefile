@@ -2,6 +2,7 @@
 # Makefile    frieze-upmix build and check targets
 # ----------------------------------------------------------------------------
 
+SHELL   := /bin/bash
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 OPENVAF ?= openvaf
@@ -12,7 +13,7 @@ BENCHES := tran s22 stab enable
 CROSSINGS := ss_cold_high ff_hot_low res_slow_hbt_fast res_fast_hbt_slow
 
 .PHONY: all characterise layout pictures model extract probes rules typical em test signoff \
-        check configs crossings mismatch absmax longrun datasheet
+        check configs crossings mismatch absmax longrun twotone lodrive datasheet tables
 
 # ============================================================================
 # Generated views
@@ -60,7 +61,9 @@ probes: extract
 # Runs
 # ============================================================================
 
-typical: probes
+# Every bench of the mixer needs the extracted leaves' probes and the model,
+# which its configuration loads
+typical: probes model
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/frieze_upmix.toml $(BENCHES) --corner tt --samples 0 > build/typical.txt
 	@grep -v 'not measured' build/typical.txt
@@ -81,7 +84,7 @@ rules: layout model
 	  echo "$$cell:"; \
 	  $(PYTHON) -m upmix.rules build/gds/$$cell.gds --top $$cell \
 	    --straps build/gds/$$cell.straps.csv --currents $(EM_HOT) || exit 1; \
-	done
+	done | tee build/rules.txt; exit $${PIPESTATUS[0]}
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -94,7 +97,9 @@ signoff: layout model
 configs:
 	@echo $(CONFIGS)
 
+# Every ngspice log of the sign-off runs, for a NaN in the HBT's temperature
 check: all test rules signoff
+	$(PYTHON) -m upmix.runlog build/signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
@@ -113,7 +118,7 @@ crossings: probes model
 	grep -h '^row' build/crossings/*.txt; exit $$status
 
 # LO leakage of 200 mismatch samples at tt
-mismatch: probes
+mismatch: probes model
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/frieze_upmix.toml tran --corner tt --samples 200 --out build/mismatch > build/mismatch.txt
 	$(PYTHON) -m upmix.mismatch build/mismatch/spec/tran --samples 200
@@ -128,6 +133,27 @@ longrun: probes model
 	  --out build/longrun_mismatch > build/longrun_mismatch.txt
 	@grep -h '_change' build/longrun/spec/tranlong/*/post.log
 
+# The specification's two tones at 99 and 101 MHz over 1 us on the
+# transistors, beside the sign-off's 200 ns run, at every corner
+twotone: probes model
+	@mkdir -p build
+	$(SIGNOFF) sim signoff/frieze_upmix.toml twotonelong twotone --corner tt,ss_cold,ff_hot \
+	  --samples 0 --out build/twotone > build/twotone.txt; status=$$?; \
+	$(PYTHON) -m upmix.tables --twotone build/twotone \
+	  --record-label "make twotone of $$(date -u -r build/twotone.txt +%Y-%m-%d)" || status=1; \
+	exit $$status
+
+# tran's figures at LO powers from -9 to +6 dBm and LO frequencies from 1.7
+# to 1.9 GHz, at every corner, and the datasheet's LO drive plot
+lodrive: probes model
+	@mkdir -p build
+	$(SIGNOFF) sim signoff/frieze_upmix.toml lodrive losweep --corner tt,ss_cold,ff_hot \
+	  --samples 0 --out build/lodrive > build/lodrive.txt
+	$(PYTHON) -m upmix.tables --lodrive build/lodrive \
+	  --record-label "make lodrive of $$(date -u -r build/lodrive.txt +%Y-%m-%d)"
+	$(PYTHON) -m upmix.datasheet --only lo --sweeps build/lodrive --out doc \
+	  --label "make lodrive of $$(date -u -r build/lodrive.txt +%Y-%m-%d)"
+
 # IF and LO drive at which the first HBT reaches 1.5 V, at every corner
 absmax: probes model
 	@mkdir -p build
@@ -135,11 +161,20 @@ absmax: probes model
 	  --out build/absmax > build/absmax.txt
 	@grep -h 'absmax_\(if\|lo\)_dbm\|first unit' build/absmax/spec/absmax/*/post.log
 
+# Results tables of the README and the datasheet from one whole run, by
+# default the last make check in this tree
+RUNS  ?= build/signoff
+RULES ?= build/rules.txt
+LABEL ?= make check of $(shell date -u -r $(RUNS)/frieze_upmix/report.json +%Y-%m-%d 2>/dev/null)
+
+tables:
+	$(PYTHON) -m upmix.tables --runs $(RUNS) --rules $(RULES) --label "$(LABEL)"
+
 # Datasheet plots from the last whole sign-off run of the mixer, and the
 # benches that no row uses (LO frequency sweep and noise) at its corners
 datasheet: pictures model
 	@mkdir -p build
-	$(SIGNOFF) sim signoff/frieze_upmix.toml losweep noise --corner tt,ss_cold,ff_hot \
+	$(SIGNOFF) sim signoff/frieze_upmix.toml losweep lodrive noise --corner tt,ss_cold,ff_hot \
 	  --samples 0 --out build/datasheet > build/datasheet.txt
 	$(PYTHON) -m upmix.datasheet --run $(RUN) --sweeps build/datasheet --out doc \
 	  --label "signoff run of $$(date -u -r $(RUN)/report.json +%Y-%m-%d)"

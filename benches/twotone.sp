@@ -1,4 +1,4 @@
-frieze_upmix two-tone: IF tones at 99 and 101 MHz over one 1 us window
+frieze_upmix two-tone: IF tones at 95 and 105 MHz over one 200 ns window
 * ----------------------------------------------------------------------------
 * twotone.sp    third-order products at the RF port
 * ----------------------------------------------------------------------------
@@ -18,12 +18,13 @@ lvee  vee  0    0.1n
 lvlo  veelo 0   0.1n
 
 * IF, two tones of -20 dBm available each from 2 x 50 ohm
+* Every product lies on a 5 MHz grid, so the 200 ns window is coherent
 .param pif = -20
 .param aif = {sqrt(8*100*1e-3*10**(pif/10))/2}
-vifp1 sifp mifp dc 0 ac 1 sin(0 {aif}  99e6)
-vifp2 mifp 0    dc 0 sin(0 {aif}  101e6)
-vifm1 sifm mifm dc 0 ac 1 180 sin(0 {-aif} 99e6)
-vifm2 mifm 0    dc 0 sin(0 {-aif} 101e6)
+vifp1 sifp mifp dc 0 ac 1 sin(0 {aif}  95e6)
+vifp2 mifp 0    dc 0 sin(0 {aif}  105e6)
+vifm1 sifm mifm dc 0 ac 1 180 sin(0 {-aif} 95e6)
+vifm2 mifm 0    dc 0 sin(0 {-aif} 105e6)
 rifp  sifp bifp 50
 rifm  sifm bifm 50
 cifp  bifp ifp  1n
@@ -56,7 +57,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
-ac lin 3 99e6 101e6
+ac lin 3 95e6 105e6
 let hp = v(bifp) - v(ifp)
 let hm = v(bifm) - v(ifm)
 let icp = aif * (imag(hp[0]) + imag(hp[2]))
@@ -64,7 +65,7 @@ let icm = aif * (imag(hm[0]) + imag(hm[2]))
 alterparam icp = $&icp
 alterparam icm = $&icm
 reset
-tran 4p 1.02u 0 4p
+tran 4p 220n 0 4p
 wrdata twotone.txt v(rf) v(sifp) v(mifp)
 .endc
 .end

@@ -88,9 +88,10 @@ def small_run(root):
                  for k, p in enumerate((-20, -10, 0))]
         model += [f"tt_pin_dbm_{k} = {p}\ntt_tone_dbm_{k} = {p + 1.7}\n" for k, p in enumerate((-25, -20))]
         model += ["tt_im3_dbm_1 = -76\n"]
-        model += [f"lo_dbm_{k} = {p}\ntr_lo_cg_db_{k} = {1 + p / 10}\ntr_lo_leak_dbm_{k} = {p - 50}\n"
-                  for k, p in enumerate((-6, -3, 0))]
         write(root / "spec" / "model" / corner / "command.log", "".join(model))
+        write(root / "spec" / "lodrive" / corner / "post.log",
+              "".join(f"lo_dbm_{k} = {p}\ncg_db_{k} = {1 + p / 10}\nlo_leak_dbm_{k} = {p - 50}\n"
+                      f"vce_max_v_{k} = {1.1 + p / 100}\n" for k, p in enumerate((-9, -3, 6))))
         write(root / "spec" / "losweep" / corner / "post.log",
               "".join(f"lo_freq_mhz_{k} = {f}\ncg_db_{k} = 1.7\nlo_leak_dbm_{k} = -50\n"
                       for k, f in enumerate((1700, 1800, 1900))))
@@ -109,6 +110,23 @@ def test_plots_written(tmp_path):
                            "--out", str(tmp_path / "doc"), "--label", "test run"]) == 0
     for name in datasheet.PLOTS:
         assert (tmp_path / "doc" / name).stat().st_size > 1000
+
+
+def test_lo_plot_from_the_sweeps_alone(tmp_path):
+    small_run(tmp_path / "run")
+    (tmp_path / "run" / "spec" / "values.csv").unlink()
+    assert datasheet.main(["--only", "lo", "--sweeps", str(tmp_path / "run"),
+                           "--out", str(tmp_path), "--label", "test run"]) == 0
+    assert (tmp_path / "datasheet_lo.png").stat().st_size > 1000
+
+
+def test_lo_plot_refuses_missing_vce(tmp_path):
+    small_run(tmp_path / "run")
+    log = tmp_path / "run" / "spec" / "lodrive" / "tt" / "post.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines()
+                             if not line.startswith("vce_max_v")) + "\n")
+    assert datasheet.main(["--only", "lo", "--sweeps", str(tmp_path / "run"),
+                           "--out", str(tmp_path), "--label", "test run"]) == 1
 
 
 def test_plots_refuse_missing_bench(tmp_path):

@@ -209,19 +209,28 @@ def test_stab_refuses_positive_feedback(tmp_path, capsys):
 # twotone
 # ============================================================================
 
-def write_twotone(folder, lower_im3_volts, upper_im3_volts, floor_volts=0.0):
-    time = np.arange(0, 1.03e-6, 2.5e-12)
-    rf = 0.04 * (np.cos(2 * math.pi * 1.899e9 * time) + np.cos(2 * math.pi * 1.901e9 * time))
-    rf += lower_im3_volts * np.cos(2 * math.pi * 1.897e9 * time)
-    rf += upper_im3_volts * np.cos(2 * math.pi * 1.903e9 * time)
+# bench: record, RF tones, end of the record
+TWO_TONE_RECORDS = {
+    "twotone":     ("twotone.txt",      (1.895e9, 1.905e9), 0.23e-6),
+    "twotonelong": ("twotone_long.txt", (1.899e9, 1.901e9), 1.03e-6),
+}
+
+
+def write_twotone(folder, bench, lower_im3_volts, upper_im3_volts, floor_volts=0.0):
+    name, (low, high), stop = TWO_TONE_RECORDS[bench]
+    time = np.arange(0, stop, 2.5e-12)
+    rf = 0.04 * (np.cos(2 * math.pi * low * time) + np.cos(2 * math.pi * high * time))
+    rf += lower_im3_volts * np.cos(2 * math.pi * (2 * low - high) * time)
+    rf += upper_im3_volts * np.cos(2 * math.pi * (2 * high - low) * time)
     rf += floor_volts * np.cos(2 * math.pi * 1.900e9 * time)
-    write_columns(folder / "twotone.txt", ["time", "v(rf)"], [time, rf])
+    write_columns(folder / name, ["time", "v(rf)"], [time, rf])
 
 
+@pytest.mark.parametrize("bench", sorted(TWO_TONE_RECORDS))
 @pytest.mark.parametrize("lower, upper", [(4e-5, 2e-5), (2e-5, 4e-5)])
-def test_twotone_reports_worse_side(tmp_path, capsys, lower, upper):
-    write_twotone(tmp_path, lower, upper)
-    status, figures = run("twotone", tmp_path, capsys)
+def test_twotone_reports_worse_side(tmp_path, capsys, bench, lower, upper):
+    write_twotone(tmp_path, bench, lower, upper)
+    status, figures = run(bench, tmp_path, capsys)
     assert status == 0
 
     # 0.04 V tones and 4e-5 V products: 60 dB apart, intercept 30 dB above
@@ -230,8 +239,16 @@ def test_twotone_reports_worse_side(tmp_path, capsys, lower, upper):
     assert figures["oip3_dbm"] == pytest.approx(tone + 30, abs=0.05)
 
 
-def test_twotone_product_at_floor_fails(tmp_path, capsys):
-    write_twotone(tmp_path, 4e-5, 4e-5, floor_volts=2e-5)
+@pytest.mark.parametrize("bench", sorted(TWO_TONE_RECORDS))
+def test_twotone_product_at_floor_fails(tmp_path, capsys, bench):
+    write_twotone(tmp_path, bench, 4e-5, 4e-5, floor_volts=2e-5)
+    status, figures = run(bench, tmp_path, capsys)
+    assert status == 1
+    assert figures == {}
+
+
+def test_twotone_reads_only_its_own_record(tmp_path, capsys):
+    write_twotone(tmp_path, "twotonelong", 4e-5, 4e-5)
     status, figures = run("twotone", tmp_path, capsys)
     assert status == 1
     assert figures == {}
@@ -241,8 +258,8 @@ def test_twotone_product_at_floor_fails(tmp_path, capsys):
 # Failures print no figure
 # ============================================================================
 
-@pytest.mark.parametrize("bench", ["tran", "compress", "twotone", "s22", "stab", "enable",
-                                   "losweep"])
+@pytest.mark.parametrize("bench", ["tran", "compress", "twotone", "twotonelong", "s22", "stab",
+                                   "enable", "losweep"])
 def test_missing_record_fails(tmp_path, capsys, bench):
     status, figures = run(bench, tmp_path, capsys)
     assert status == 1
@@ -312,6 +329,69 @@ def test_gain_of_a_flat_netlist(tmp_path, capsys):
     assert figures["cg_db"] == pytest.approx(10.0, abs=0.02)
     assert figures["lo_leak_dbm"] == pytest.approx(-43.98, abs=0.02)
     assert figures["supply_mw"] == pytest.approx(50.0, rel=1e-3)
+
+
+# ============================================================================
+# lodrive
+# ============================================================================
+
+def write_lodrive(folder, steps, lo_offset_db=0.0, stiff_worse=False):
+    """steps: (usb volts, LO volts, largest Vce) of the worse driver at each LO power."""
+    scales = (2.0, 1.0) if stiff_worse else (1.0, 2.0)
+    for step, ((usb, lo, vce), drive) in enumerate(zip(steps, post.LO_DRIVE)):
+        emf = math.sqrt(8 * 50 * 1e-3 * 10 ** ((drive + lo_offset_db) / 10))
+        # the driver with scale 2 is better on every figure
+        for stem, scale in zip(("", "_stiff"), scales):
+            write_tran(folder, f"{stem}_lo_{step}", usb * scale, lo / scale, 20.0,
+                       (vce - 0.1 * (scale - 1), 0.5))
+            path = folder / f"tran{stem}_lo_{step}.txt"
+            lines = path.read_text().splitlines()
+            time = np.array([float(line.split()[0]) for line in lines[1:]])
+            source = emf * np.sin(2 * math.pi * post.F_LO * time)
+            path.write_text("\n".join([lines[0] + " v(slo)"] + [
+                f"{line} {value:.12e}" for line, value in zip(lines[1:], source)]) + "\n")
+
+
+# -9 dBm loses gain (0.02 V is -4.0 dB) and +6 dBm overstresses a unit
+LO_STEPS = [(0.02, 0.001, 1.0), (0.1, 0.001, 1.0), (0.1, 0.001, 1.1),
+            (0.1, 0.001, 1.2), (0.1, 0.001, 1.4), (0.1, 0.001, 1.6)]
+
+
+@pytest.mark.parametrize("stiff_worse", [False, True])
+def test_lodrive_range_where_tran_rows_hold(two_units, capsys, stiff_worse):
+    write_lodrive(two_units, LO_STEPS, stiff_worse=stiff_worse)
+    status, figures = run("lodrive", two_units, capsys)
+    assert status == 0
+    assert figures["cg_db_0"] == pytest.approx(-3.98, abs=0.02)
+    assert figures["lo_leak_dbm_1"] == pytest.approx(-49.99, abs=0.02)
+    assert figures["vce_max_v_5"] == pytest.approx(1.6)
+    for step, drive in enumerate(post.LO_DRIVE):
+        assert figures[f"lo_dbm_{step}"] == pytest.approx(drive, abs=0.01)
+    assert figures["lo_range_low_dbm"] == -6
+    assert figures["lo_range_high_dbm"] == 3
+
+
+def test_lodrive_leakage_ends_the_range(two_units, capsys):
+    steps = list(LO_STEPS)
+    steps[1] = (0.1, 0.5, 1.0)
+    write_lodrive(two_units, steps)
+    status, figures = run("lodrive", two_units, capsys)
+    assert status == 0
+    assert figures["lo_range_low_dbm"] == -3
+
+
+def test_lodrive_refuses_wrong_lo_level(two_units, capsys):
+    write_lodrive(two_units, LO_STEPS, lo_offset_db=1.0)
+    status, figures = run("lodrive", two_units, capsys)
+    assert status == 1
+    assert figures == {}
+
+
+def test_lodrive_refuses_missing_step(two_units, capsys):
+    write_lodrive(two_units, LO_STEPS[:5])
+    status, figures = run("lodrive", two_units, capsys)
+    assert status == 1
+    assert figures == {}
 
 
 # ============================================================================

@@ -100,7 +100,7 @@ def _axes(columns=2):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
-    size = (SIZE[0] * columns / 2 + 0.6 * (2 - columns), SIZE[1])
+    size = (SIZE[0] * columns / 2 + 0.6 * max(2 - columns, 0), SIZE[1])
     figure, axes = pyplot.subplots(1, columns, figsize=size, dpi=DPI, squeeze=False)
     axes = list(axes[0])
     for axis in axes:
@@ -162,30 +162,35 @@ def plot_two_tone(run, sweeps, path, label, rows):
 
 
 def plot_lo(run, sweeps, path, label, rows):
-    figure, (frequency, power) = _axes()
+    figure, (frequency, power, stress) = _axes(3)
     leak_axes = []
     for axis in (frequency, power):
         leak_axes.append(axis.twinx())
         leak_axes[-1].tick_params(labelsize=8)
     for corner in CORNERS:
         sweep = bench_figures(sweeps, "losweep", corner)
-        model = bench_figures(run, "model", corner)
+        drive = bench_figures(sweeps, "lodrive", corner)
         freq = series(sweep, "lo_freq_mhz")
         frequency.plot(freq, series(sweep, "cg_db"), "-o", color=COLOURS[corner],
                        markersize=3, label=corner)
         leak_axes[0].plot(freq, series(sweep, "lo_leak_dbm"), "--s",
                           color=COLOURS[corner], markersize=3)
-        drive = series(model, "lo_dbm")
-        power.plot(drive, series(model, "tr_lo_cg_db"), "-o", color=COLOURS[corner], markersize=3)
-        leak_axes[1].plot(drive, series(model, "tr_lo_leak_dbm"), "--s",
+        level = series(drive, "lo_dbm")
+        power.plot(level, series(drive, "cg_db"), "-o", color=COLOURS[corner], markersize=3)
+        leak_axes[1].plot(level, series(drive, "lo_leak_dbm"), "--s",
                           color=COLOURS[corner], markersize=3)
-    frequency.set_xlabel("LO frequency (MHz), bench losweep", fontsize=8)
-    power.set_xlabel("LO available power (dBm), bench model", fontsize=8)
+        stress.plot(level, series(drive, "vce_max_v"), "-o", color=COLOURS[corner],
+                    markersize=3, label=corner)
+    stress.axhline(1.5, color="grey", linewidth=0.6, linestyle="--")
+    frequency.set_xlabel("LO frequency (MHz), LO at -3 dBm", fontsize=8)
+    power.set_xlabel("LO available power (dBm), LO at 1.8 GHz", fontsize=8)
+    stress.set_xlabel("LO available power (dBm), LO at 1.8 GHz", fontsize=8)
+    stress.set_ylabel("largest HBT Vce (V)", fontsize=8)
     for axis, leak in zip((frequency, power), leak_axes):
         axis.set_ylabel("conversion gain (dB, solid)", fontsize=8)
         leak.set_ylabel("LO at RF port (dBm, dashed)", fontsize=8)
     frequency.legend(fontsize=6, loc="center left")
-    _save(figure, path, f"Gain and LO leakage against LO drive, extracted core, {label}")
+    _save(figure, path, f"LO drive, three leaves extracted, {label}")
 
 
 def plot_s22(run, sweeps, path, label, rows):
@@ -207,6 +212,9 @@ PLOTS = {"datasheet_compression.png": plot_compression,
          "datasheet_lo.png": plot_lo,
          "datasheet_s22.png": plot_s22}
 
+# Plots drawn from the sweeps of the benches that no row uses
+ONLY = {"lo": "datasheet_lo.png"}
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="upmix.datasheet")
@@ -215,8 +223,13 @@ def main(argv=None):
                         help="signoff sim folder of the benches that no row uses")
     parser.add_argument("--out", default="doc")
     parser.add_argument("--label", required=True, help="run named in every plot title")
+    parser.add_argument("--only", choices=sorted(ONLY), help="one plot, from the sweeps alone")
     args = parser.parse_args(argv)
     try:
+        if args.only:
+            name = ONLY[args.only]
+            PLOTS[name](None, args.sweeps, Path(args.out) / name, args.label, None)
+            return 0
         rows = read_values(Path(args.run) / "spec" / "values.csv")
         for name, plot in PLOTS.items():
             plot(args.run, args.sweeps, Path(args.out) / name, args.label, rows)

@@ -31,9 +31,15 @@ OUTPUT_AT_DBM = -4.0
 # which keep their names in the schematic and the extracted core alike
 CORE_NET   = re.compile(r"xgc[._]c[pm]$")
 
+# The specification's tones over 1 us, a record outside CI, and the sign-off's
+# short run with every product on a 5 MHz grid. The empty bins hold no product
+# below the 18th order.
 IF_TONES   = (99e6, 101e6)
 EMPTY_BINS = (1.898e9, 1.900e9, 1.902e9)
 TWO_TONE_WINDOW = (20e-9, 1.02e-6)
+SHORT_TONES  = (95e6, 105e6)
+SHORT_EMPTY  = (1.890e9, 1.900e9, 1.910e9)
+SHORT_WINDOW = (20e-9, 220e-9)
 FLOOR_MARGIN_DB = 10.0
 
 STEP_AT    = 20e-9
@@ -244,9 +250,8 @@ def checked_products(path, tones, window, empty):
     return found
 
 
-def twotone(folder, vdd, figures):
-    lower, upper, lower_im3, upper_im3, floor = checked_products(
-        folder / "twotone.txt", IF_TONES, TWO_TONE_WINDOW, EMPTY_BINS)
+def _two_tone(record, tones, window, empty, figures):
+    lower, upper, lower_im3, upper_im3, floor = checked_products(record, tones, window, empty)
     oip3, side = measure.two_tone_oip3(lower, upper, lower_im3, upper_im3)
     figures.add("tone_lower_dbm", lower)
     figures.add("tone_upper_dbm", upper)
@@ -255,6 +260,14 @@ def twotone(folder, vdd, figures):
     figures.add("floor_dbm", floor)
     figures.add("oip3_dbm", oip3)
     figures.note(f"worse intercept on the {side} side")
+
+
+def twotone(folder, vdd, figures):
+    _two_tone(folder / "twotone.txt", SHORT_TONES, SHORT_WINDOW, SHORT_EMPTY, figures)
+
+
+def twotonelong(folder, vdd, figures):
+    _two_tone(folder / "twotone_long.txt", IF_TONES, TWO_TONE_WINDOW, EMPTY_BINS, figures)
 
 
 def _expect_steps(folder, stem, count):
@@ -410,9 +423,53 @@ def absmax(folder, vdd, figures):
         figures.note(f"{name} sweep: first unit over {VCE_LIMIT} V is {units[over]}")
 
 
+# LO available power of each lodrive step, and the rows of tran that each
+# step is held to: gain, LO at the RF port and the largest Vce
+LO_DRIVE     = (-9.0, -6.0, -3.0, 0.0, 3.0, 6.0)
+CG_MIN_DB    = -3.0
+LO_LEAK_MAX  = -25.0
+
+
+def lodrive(folder, vdd, figures):
+    _expect_steps(folder, "tran_lo", len(LO_DRIVE))
+    simulated = _simulated_units(folder)
+    holds = []
+    for step, wanted in enumerate(LO_DRIVE):
+        data = read_wrdata(folder / f"tran_lo_{step}.txt", ["v(slo)"])
+        level = _lo_available_dbm(data["time"], data["v(slo)"])
+        _check_level(f"step {step} LO", 10 ** (level / 10) * 1e-3, wanted)
+        figures.add(f"lo_dbm_{step}", level)
+
+        # Each figure at the worse EN driver
+        cases = [_tran_case(folder, f"{stem}_lo_{step}", vdd, simulated)[0]
+                 for stem in ("", "_stiff")]
+        cg = min(case["cg_db"] for case in cases)
+        leak = max(case["lo_leak_dbm"] for case in cases)
+        vce = max(case["vce_max_v"] for case in cases)
+        figures.add(f"cg_db_{step}", cg)
+        figures.add(f"lo_leak_dbm_{step}", leak)
+        figures.add(f"vce_max_v_{step}", vce)
+        holds.append(cg >= CG_MIN_DB and leak <= LO_LEAK_MAX and vce <= VCE_LIMIT)
+
+    # Contiguous range of steps around the acceptance drive where all hold
+    centre = LO_DRIVE.index(P_LO_DBM)
+    if not holds[centre]:
+        raise ValueError(f"tran's rows fail at the acceptance LO drive of {P_LO_DBM} dBm")
+    low = high = centre
+    while low > 0 and holds[low - 1]:
+        low -= 1
+    while high < len(LO_DRIVE) - 1 and holds[high + 1]:
+        high += 1
+    figures.add("lo_range_low_dbm", LO_DRIVE[low])
+    figures.add("lo_range_high_dbm", LO_DRIVE[high])
+    if low == 0 or high == len(LO_DRIVE) - 1:
+        figures.note("the rows hold up to an end of the sweep")
+
+
 BENCHES = {"tran": tran, "gain": gain, "compress": compress, "twotone": twotone, "s22": s22,
            "stab": stab, "enable": enable, "losweep": losweep, "absmax": absmax,
-           "tranlong": tranlong}
+           "tranlong": tranlong, "twotonelong": twotonelong,
+           "lodrive": lodrive}
 
 
 def main(argv=None):

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_em.py    tests of the resistor current-density bench
+# test_em.py    tests of the current-density bench
 # ----------------------------------------------------------------------------
 
 import os
@@ -166,6 +166,30 @@ def test_schematic_and_extracted_names_match(tmp_path):
     assert (r12.model, r12.w_um, r12.l_um) == ("rsil", 10.0, 21.0)
 
 
+def test_unit_groups_match_in_schematic_and_extraction(tmp_path):
+    (tmp_path / "top.sp").write_text(TOP)
+    (tmp_path / "schematic.sp").write_text(
+        ".subckt balun VCC VEE CEB\n"
+        "xce1 NODE CEB CEE VEE npn13G2 Nx=1\n"
+        "xce2 NODE CEB CEE VEE npn13G2 Nx=1\n"
+        ".ends balun\n"
+        ".subckt core VCC VEE VCE\n"
+        "xbal VCC VEE VCE balun\n"
+        "xq1  VCC VCE OUT VEE npn13G2 Nx=1\n"
+        ".ends core\n")
+    (tmp_path / "extracted.sp").write_text(
+        ".subckt core VCC VEE VCE\n"
+        "X0 xbal_node VCE xbal_cee VEE npn13g2 nx=1\n"
+        "X1 VCC VCE out VEE npn13g2 nx=1\n"
+        "X2 xbal_node VCE xbal_cee VEE npn13g2 nx=1\n"
+        ".ends\n")
+    schematic = em.find_units([tmp_path / "schematic.sp", tmp_path / "top.sp"])
+    extracted = em.find_units([tmp_path / "extracted.sp", tmp_path / "top.sp"])
+    assert sorted(unit.group for unit in schematic) == sorted(unit.group for unit in extracted) == [
+        "xcore_vcc_unit", "xcore_xbal_node_unit", "xcore_xbal_node_unit"]
+    assert {unit.path for unit in schematic} == {"xcore.xbal.xce1", "xcore.xbal.xce2", "xcore.xq1"}
+
+
 def test_parallel_resistors_are_numbered(tmp_path):
     (tmp_path / "top.sp").write_text(TOP)
     (tmp_path / "core.sp").write_text(
@@ -221,6 +245,32 @@ def test_bad_log_fails(values, extra, message):
         text = "\n".join(line for line in text.splitlines() if "xrb.nr1[ibody]" not in line)
     with pytest.raises(RuntimeError, match=message):
         em.read_currents(text, ITEMS)
+
+
+UNITS = [em.Unit("xblk_lc_unit", "xblk.xq1"), em.Unit("xblk_lc_unit", "xblk.xq2"),
+         em.Unit("xblk_vcc_unit", "xblk.xq3")]
+
+
+def unit_log(values):
+    lines = []
+    for unit, (collector, emitter) in zip(UNITS, values):
+        ic, ie = em.terminals(unit)
+        lines += [f"{ic} = {collector}", f"{ie} = {emitter}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_unit_group_takes_its_largest_terminal_current():
+    log = unit_log([("1.40e-03", "-1.41e-03"), ("1.45e-03", "-1.46e-03"), ("2.0e-04", "-2.1e-04")])
+    assert em.read_units(log, UNITS) == pytest.approx({"xblk_lc_unit": 1.46, "xblk_vcc_unit": 0.21})
+
+
+@pytest.mark.parametrize("values, message", [
+    ([("1.40e-03", "-1.41e-03"), ("1.45e-03", "-1.46e-03")], "printed no"),
+    ([("1.40e-03", "-1.41e-03"), ("1.45e-03", "nan?"), ("2.0e-04", "-2.1e-04")], "not a number"),
+])
+def test_bad_unit_log_fails(values, message):
+    with pytest.raises(RuntimeError, match=message):
+        em.read_units(unit_log(values), UNITS)
 
 
 def test_resistor_count_must_match():
@@ -280,6 +330,27 @@ def test_bench_reads_body_and_pin_currents(tmp_path, monkeypatch):
     assert values["ratio_xblk_vcc__vee"] == pytest.approx(values["i_xblk_vcc__vee_ma"] / 1.8)
     assert values["em_ratio"] == values["ratio_xblk_vcc__vee"]
     assert (root / "run" / "em.sp").is_file()
+
+
+def test_bench_reads_unit_currents(tmp_path, monkeypatch):
+    # One unit with its base held by a divider and a 2 kohm emitter resistor
+    block = BLOCK.replace(".ends", "xq1   VCC  QB  QE  VEE npn13G2 Nx=1\n"
+                                   "xrqa  VCC  QB  VEE rppd w=1e-6 l=20e-6\n"
+                                   "xrqb  QB   VEE VEE rppd w=1e-6 l=20e-6\n"
+                                   "xrqe  QE   VEE VEE rppd w=1e-6 l=6e-6\n.ends")
+    root = bench_files(tmp_path, monkeypatch, block)
+    header = root / "header.spice"
+    header.write_text(header.read_text() + f".lib {MODELS}/cornerHBT.lib hbt_typ\n")
+    figures = Figures()
+    em.bench(root / "run", root, header, root / "cells.spice", 2.5, figures)
+    values = figures.values
+
+    # At 2 V across the unit its base current reverses, so the collector
+    # carries slightly more than the emitter resistor
+    assert values["units"] == 1
+    assert values["i_xblk_vcc_unit_ma"] > 0.05
+    assert values["i_xblk_vcc_unit_ma"] >= values["i_xblk_qe__vee_ma"]
+    assert values["i_xblk_vcc_unit_ma"] == pytest.approx(values["i_xblk_qe__vee_ma"], rel=0.02)
 
 
 def test_resistor_missing_from_the_circuit_fails(tmp_path, monkeypatch):

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# em.py    resistor current density at the operating point
+# em.py    resistor and unit currents at the operating point
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -41,6 +41,7 @@ EPSILON            = 0.001
 TOP                = "frieze_upmix"
 INSTANCE           = "xdut"
 INNER_DEVICE       = "nr1"
+INNER_HBT          = "qnpn13g2"
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -57,6 +58,11 @@ class Resistor(NamedTuple):
     model: str
     w_um: float
     l_um: float
+
+
+class Unit(NamedTuple):
+    group: str
+    path: str
 
 
 # ============================================================================
@@ -188,13 +194,43 @@ def _numbered(found):
     return named
 
 
+def unit_group(block, collector):
+    """Block path and collector net, as the figure stem of the units on that net."""
+    word = f"{block}.{collector}" if block else collector
+    return re.sub(r"\W", "_", word.replace(".", "_")) + "_unit"
+
+
+def find_units(files, top=TOP):
+    """Every npn13G2 below the top cell, grouped by block and collector net."""
+    tree = netlist.read_netlist([Path(path) for path in files])
+    if top not in tree.subckts:
+        raise ValueError(f"no .subckt {top} in the netlist")
+
+    found = []
+    for instance in tree.subckts[top].instances:
+        if instance.cell == netlist.HBT:
+            walked, block = [(instance.name, list(instance.nodes))], ""
+        elif instance.cell in netlist.KIT_PINS:
+            continue
+        else:
+            child = tree.subckts[instance.cell]
+            walked = netlist._walk_devices(tree, child.instances, "",
+                                           {port: port for port in child.ports},
+                                           frozenset({top, instance.cell}))
+            block = instance.name
+        for place, nets in walked:
+            path = f"{block}.{place}" if block else place
+            found.append(Unit(unit_group(block, nets[0]), path))
+    return found
+
+
 # ============================================================================
 # Deck
 # ============================================================================
 
 PINS = {"vcc": "vvcc", "vee": "vvee", "veelo": "vvlo", "en": "vend"}
 
-DECK = """frieze_upmix em: resistor body currents at the operating point
+DECK = """frieze_upmix em: resistor body and unit currents at the operating point
 .include {header}
 .include {netlist}
 .include {root}/cells/frieze_upmix.sp
@@ -242,8 +278,14 @@ def device(resistor):
     return f"@n.{INSTANCE}.{resistor.path}.{INNER_DEVICE}[ibody]"
 
 
-def write_deck(path, root, header, netlist_file, vdd, resistors):
+def terminals(unit):
+    """Collector and emitter current vectors of one unit."""
+    return [f"@q.{INSTANCE}.{unit.path}.{INNER_HBT}[{name}]" for name in ("ic", "ie")]
+
+
+def write_deck(path, root, header, netlist_file, vdd, resistors, units=()):
     prints = [f"print {device(resistor)}" for resistor in resistors]
+    prints += [f"print {vector}" for unit in units for vector in terminals(unit)]
     prints += [f"print i({source})" for source in PINS.values()]
     path.write_text(DECK.format(header=header, netlist=netlist_file, root=root, vdd=vdd,
                                 prints="\n".join(prints)))
@@ -290,6 +332,23 @@ def read_currents(log, resistors):
     return bodies, pins
 
 
+def read_units(log, units):
+    """Largest collector or emitter current of one unit in each group, in mA."""
+    printed = {name.lower(): value for name, value in PRINTED.findall(log)}
+    groups = {}
+    for unit in units:
+        for vector in terminals(unit):
+            if vector.lower() not in printed:
+                raise RuntimeError(f"ngspice printed no {vector}")
+            try:
+                value = abs(float(printed[vector.lower()])) * 1e3
+            except ValueError:
+                raise RuntimeError(f"{vector} is {printed[vector.lower()]!r}, "
+                                   f"not a number") from None
+            groups[unit.group] = max(groups.get(unit.group, 0.0), value)
+    return groups
+
+
 # ============================================================================
 # Figures
 # ============================================================================
@@ -321,6 +380,12 @@ def add_figures(figures, resistors, bodies, pins):
                  f"{limit_ma(resistor.model, resistor.w_um):.3f} mA")
 
 
+def add_unit_figures(figures, units, groups):
+    for group in sorted(groups):
+        figures.add(f"i_{group}_ma", groups[group])
+    figures.add("units", len(units))
+
+
 # ============================================================================
 # Bench
 # ============================================================================
@@ -328,21 +393,26 @@ def add_figures(figures, resistors, bodies, pins):
 def bench(folder, root, header, netlist_file, vdd, figures):
     if not SUBCKT.findall(netlist_file.read_text()):
         raise ValueError(f"{netlist_file} defines no subcircuit")
-    resistors = find_resistors([netlist_file, root / "cells" / f"{TOP}.sp"])
+    files = [netlist_file, root / "cells" / f"{TOP}.sp"]
+    resistors = find_resistors(files)
+    units = find_units(files)
 
     folder.mkdir(parents=True, exist_ok=True)
     deck, log = folder / "em.sp", folder / "em.log"
-    write_deck(deck, root, header, netlist_file, vdd, resistors)
+    write_deck(deck, root, header, netlist_file, vdd, resistors, units)
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                               stdout=stream, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise RuntimeError(f"ngspice exit code {done.returncode}; see {log}")
+    text = log.read_text(errors="replace")
     try:
-        bodies, pins = read_currents(log.read_text(errors="replace"), resistors)
+        bodies, pins = read_currents(text, resistors)
+        groups = read_units(text, units)
     except RuntimeError as error:
         raise RuntimeError(f"{error}; see {log}") from None
     add_figures(figures, resistors, bodies, pins)
+    add_unit_figures(figures, units, groups)
 
 
 def main(argv=None):

@@ -156,7 +156,10 @@ CURRENTS = {
     "xrlob": "i_xbias_vcc__vlob_ma", "xref": "i_xbias_vcc__vef_ma",
     "xrefd": "i_xbias_sfc__vef_ma", "xrle": "i_xbias_lre__vee_ma",
     "xrsfe": "i_xbias_sfe__vee_ma", "xrce": "i_xbias_cre__vee_ma",
-    "xrpd": "i_xbias_enf__vee_ma",
+    "xrpd": "i_xbias_enf__vee_ma", "xrer": "i_xbias_er__vee_ma",
+    "xrpn": "i_xbias_en__vee_ma", "xrpte": "i_xbias_pte__vee_ma",
+    "xrbl": "i_xbias_vb__vee_ma",
+    "xrsbe": "i_xbias_sbc_unit_ma", "xrsce": "i_xbias_sbc_unit_ma",
 }
 TRACK_CURRENTS = {
     ("lower", "VEE"): I_VEE, ("lower", "EN"): I_EN, ("lower", "ENF"): I_ENF,
@@ -165,7 +168,9 @@ TRACK_CURRENTS = {
     ("upper", "VLO"): CURRENTS["xrtl"], ("upper", "VCE"): CURRENTS["xrtc"],
     ("upper", "SFC"): CURRENTS["xrefd"],
 }
-COLLECTOR_CURRENTS = {"xqlr": CURRENTS["xrtl"], "xqcr": CURRENTS["xrtc"], "xqsf": CURRENTS["xrefd"]}
+COLLECTOR_CURRENTS = {"xqlr": CURRENTS["xrtl"], "xqcr": CURRENTS["xrtc"], "xqsf": CURRENTS["xrefd"],
+                      **{f"xqf{number}": "i_xbias_vcc_unit_ma" for number in (1, 2, 3)}}
+STUB_CURRENTS = {"CRE": CURRENTS["xrce"], "VEE": "i_xbias_ptb_unit_ma"}
 
 # ============================================================================
 # Drawing helpers
@@ -389,7 +394,7 @@ for name in ROW:
     else:
         # Emitter stub beside the unit
         side = unit.box.right + SPACE
-        current = CURRENTS["xrce"] if emitter == "CRE" else None
+        current = STUB_CURRENTS.get(emitter)
         stub = stack(f"{name}_stub", db.DBox(side, unit.emitter.bottom, side + STUB, unit.emitter.top),
                      "Metal1", "Metal2", current)
         rect("Metal2", unit.emitter.center().x, stub.bottom, stub.center().x, stub.top)

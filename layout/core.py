@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from place import END, PAD, SPACE, STRAP, Part, Rows, Sheet, Unit
+from place import COLLECTOR, END, PAD, SPACE, STRAP, Part, Rows, Sheet, Unit
 
 parser = argparse.ArgumentParser(description="Draw the core cell.")
 parser.add_argument("--out", type=Path, required=True, help="GDS to write")
@@ -111,8 +111,13 @@ def device(instance):
 
 # Currents of the current-density bench that the straps carry. The two load
 # sides carry equal DC, so twice the OUTMT half is the whole load current.
+# Each unit's straps carry the largest unit current on its collector net.
 STACK_CURRENT = "i_xcore_xbal_cee__vee_ma"
-LOAD_CURRENT  = "i_xcore_outmt__vcc_ma+i_xcore_outmt__vcc_ma"
+HALF_LOAD     = "i_xcore_outmt__vcc_ma"
+LOAD_CURRENT  = f"{HALF_LOAD}+{HALF_LOAD}"
+CE_UNIT       = "i_xcore_xbal_node_unit_ma"
+EF_UNIT       = "i_xcore_xbal_efc_unit_ma"
+GM_UNITS      = {"P": "i_xcore_xgc_cp_unit_ma", "M": "i_xcore_xgc_cm_unit_ma"}
 emitter_straps = []
 
 
@@ -214,7 +219,10 @@ for bottom, order, flipped in zip(gm_bottoms, GM_ROWS, (False, True)):
         land(strap("Metal1", unit.collector, collector.center().y), collector, "Metal1", "Metal2")
         contact = via(db.DBox(upper.left, upper.bottom, upper.right, upper.top + END), "Metal1", "Metal2")
         rect("Metal2", unit.emitter.center().x, contact.bottom, contact.center().x, contact.top)
-        strap("Metal1", lower, vee.center().y)
+        ground = strap("Metal1", lower, vee.center().y)
+        y = vee.top + SPACE / 2
+        sheet.record_wire(f"gm{side.lower()}{count[side]}_vee", "Metal1", ground.left - 0.3, y,
+                          ground.right + 0.3, y, GM_UNITS[side])
 
 # Quad, centred over the Gm columns
 for x, number in zip(columns, QUAD_ORDER):
@@ -233,8 +241,16 @@ for (name, net, tap), cell in zip(LOADS, cells):
     lower, upper = Part(sheet, cell, x, load_bottom).ends()
     x += cell.dbbox().width() + 2 * SPACE
     pad = via(db.DBox(lower.left, lower.bottom - END, lower.right, lower.top), "Metal1", "Metal3")
-    land(rect("Metal3", pad.left, pad.top, pad.right, buses[net].center().y), buses[net], "Metal2", "Metal3")
+    drop = rect("Metal3", pad.left, pad.top, pad.right, buses[net].center().y)
+    landing = land(drop, buses[net], "Metal2", "Metal3")
     taps.setdefault(tap, []).append(upper)
+    if net == "VCC":
+        stem = name.split(".")[-1][1:]
+        y = (landing.top + pad.bottom) / 2
+        sheet.record_wire(f"{stem}_vcc", "Metal3", drop.left - 0.3, y, drop.right + 0.3, y, HALF_LOAD)
+        for cut in ("Via1", "Via2"):
+            sheet.record_via(f"{stem}_vcc_{cut.lower()}", cut, pad, HALF_LOAD)
+        sheet.record_via(f"{stem}_vcc_land_via2", "Via2", landing, HALF_LOAD)
 
 # Load midpoints: OUTMT between the inner halves, OUTPT over them
 inner = [via(db.DBox(end.left, end.bottom, end.right, end.bottom + SIDE), "Metal1", "Metal2")
@@ -300,14 +316,16 @@ rcef_bottom = stack.y
 for k in range(8):
     x = x_balun + k * balun_pitch
     unit = Unit(sheet, x, ce_bottom)
-    land(strap("Metal1", unit.collector, node.center().y), node, "Metal1", "Metal2")
+    landing = land(strap("Metal1", unit.collector, node.center().y, COLLECTOR), node, "Metal1", "Metal2")
     land(strap("Metal1", unit.base, ceb.center().y), ceb, "Metal1", "Metal2")
     unit.strap_emitter(cee)
+    unit.record(f"ce{k + 1}", landing, cee, CE_UNIT)
     emitter_straps.append(unit.emitter.center().x)
     unit = Unit(sheet, x, ef_bottom)
-    land(strap("Metal1", unit.collector, efc.center().y), efc, "Metal1", "Metal2")
+    landing = land(strap("Metal1", unit.collector, efc.center().y, COLLECTOR), efc, "Metal1", "Metal2")
     land(strap("Metal1", unit.base, efb.center().y), efb, "Metal1", "Metal2")
     unit.strap_emitter(efe)
+    unit.record(f"ef{k + 1}", landing, efe, EF_UNIT)
 
 # R12 from CEE to VEE, R11 from EFE to the output node, both lying flat
 middle = (x_balun + x_rows) / 2
@@ -319,8 +337,9 @@ record_stack("r12_cee", pad, cee, "Metal3", ("Via1", "Via2"))
 pad = end_pad(right_end, 1)
 rect("Metal1", pad.left, pad.top, pad.right, vee.center().y)
 rect("Metal2", pad.left, pad.top, pad.right, vee.center().y)
-via(db.DBox(pad.left, vee.top + 0.4, pad.right, pad.top), "Metal1", "Metal2")
+cuts = via(db.DBox(pad.left, vee.top + 0.4, pad.right, pad.top), "Metal1", "Metal2")
 record_stack("r12_vee", pad, vee, "Metal2", ())
+sheet.record_via("r12_vee_via1", "Via1", cuts, STACK_CURRENT)
 
 part = Part(sheet, r11, middle - r11.dbbox().height() / 2, r11_bottom, rotation=1)
 left_end, right_end = part.ends()
@@ -344,10 +363,11 @@ lower, upper = Part(sheet, cell, x_rows - cell.dbbox().width(), rcef_bottom).end
 # collector landings
 drop = strap("Metal1", lower, efc.top - PAD, lower.width())
 rect("Metal2", drop.left, drop.bottom, drop.right, drop.top)
-via(db.DBox(drop.left, efc.top + 0.4, drop.right, lower.top), "Metal1", "Metal2")
+drop_cuts = via(db.DBox(drop.left, efc.top + 0.4, drop.right, lower.top), "Metal1", "Metal2")
 rcef_stack = via(db.DBox(upper.left, upper.bottom, upper.right, upper.top + PAD), "Metal1", "TopMetal2")
 sheet.record_wire("rcef_drop", "Metal2", drop.left - 0.3, efc.top + 0.2, drop.right + 0.3, efc.top + 0.2,
                   STACK_CURRENT)
+sheet.record_via("rcef_drop_via1", "Via1", drop_cuts, STACK_CURRENT)
 for cut in ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"):
     sheet.record_via(f"rcef_stack_{cut.lower()}", cut, rcef_stack, STACK_CURRENT)
 
@@ -425,8 +445,11 @@ for cut in ("Via2", "Via3", "Via4", "TopVia1", "TopVia2"):
 x = core_stack.right + 0.5
 sheet.record_wire("vcc_bus", "Metal2", x, vcc.bottom - 0.3, x, vcc.top + 0.3, LOAD_CURRENT)
 sheet.record_wire("vee_bus", "Metal2", 0.5, vee.bottom - 0.3, 0.5, vee.top + 0.3, "i_vee_ma")
-rect("TopMetal2", core_stack.left, core_stack.bottom, core_stack.right, rcef_stack.top)
+riser = rect("TopMetal2", core_stack.left, core_stack.bottom, core_stack.right, rcef_stack.top)
 rect("TopMetal2", core_stack.left, rcef_stack.top - SUPPLY, rcef_stack.right, rcef_stack.top)
+y = (core_stack.top + rcef_stack.top - SUPPLY) / 2
+sheet.record_wire("vcc_riser", "TopMetal2", riser.left - 0.3, y, riser.right + 0.3, y,
+                  f"{STACK_CURRENT}+{LOAD_CURRENT}")
 
 # ptap1 ties every 20 um along the VEE bus
 x = 2.0

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from place import PAD, SPACE, Part, Rows, Sheet, Unit
+from place import COLLECTOR, PAD, SPACE, Part, Rows, Sheet, Unit
 
 parser = argparse.ArgumentParser(description="Draw the lo_buffer cell.")
 parser.add_argument("--out", type=Path, required=True, help="GDS to write")
@@ -44,7 +44,6 @@ SUPPLY    = 4.0     # VCC and LC at 5.7 mA, Metal2
 EMITTER   = 4.0     # EB at 5.7 mA, Metal3
 RETURN    = 4.5     # VEELO at 5.7 mA, Metal2
 TIES      = 2.4     # VEE, substrate ties only
-COLLECTOR = 1.85    # one unit's 1.42 mA on Metal1
 LEAD      = 6.0     # capacitor plate leads
 
 # Every width carries its ff_hot current at no more than 0.8 of the kit's
@@ -171,9 +170,10 @@ vlo = rect("Metal1", upper.left, upper.bottom, upper.right, top)
 
 for k in range(UNITS):
     unit = Unit(sheet, x_units + k * pitch, unit_bottom)
-    land(strap("Metal1", unit.collector, lc.center().y, COLLECTOR), lc, "Metal1", "Metal2")
+    landing = land(strap("Metal1", unit.collector, lc.center().y, COLLECTOR), lc, "Metal1", "Metal2")
     land(strap("Metal1", unit.base, lb.center().y), lb, "Metal1", "Metal2")
     unit.strap_emitter(eb)
+    unit.record(f"q{k + 1}", landing, eb, "i_xbuf_lc_unit_ma")
 
 # ============================================================================
 # Emitter network

@@ -47,11 +47,12 @@ CUTS = [
     ("TopVia2",  0.90,  1.06,  0.50,  0.50),
 ]
 
-GRID    = 0.005
-SPACE   = 0.8       # between own wires, buses and device boxes
-STRAP   = 1.6       # strap on one npn13G2 unit
-PAD     = 3.0       # via stack at the end of a bus
-END     = 0.6       # landing metal beyond a resistor end
+GRID      = 0.005
+SPACE     = 0.8     # between own wires, buses and device boxes
+STRAP     = 1.6     # strap on one npn13G2 unit
+COLLECTOR = 2.0     # Metal1 collector strap of a unit at up to 1.6 mA
+PAD       = 3.0     # via stack at the end of a bus
+END       = 0.6     # landing metal beyond a resistor end
 
 # Per-layer current-density limits of the SG13G2 Process Specification
 # (section 2.15, 11 years at 105 C), mA per um of width or per cut
@@ -125,7 +126,7 @@ class Sheet:
             box = db.DBox(wire.left, bus.bottom, wire.right, min(wire.top, bus.top) - 0.15)
         else:
             box = db.DBox(wire.left, max(wire.bottom, bus.bottom) + 0.15, wire.right, bus.top)
-        self.via(box, lower, upper)
+        return self.via(box, lower, upper)
 
     def lead(self, layer, pad, plate):
         """Wire from a via stack at its own height into a capacitor plate."""
@@ -246,9 +247,21 @@ class Unit(Part):
     def strap_emitter(self, bus, width=STRAP):
         """Metal3 strap from the emitter down to a bus."""
         x = self.emitter.center().x
-        self.sheet.via(db.DBox(x - width / 2, self.emitter.bottom, x + width / 2, self.emitter.top),
-                       "Metal2", "Metal3")
+        self.emitter_cuts = self.sheet.via(
+            db.DBox(x - width / 2, self.emitter.bottom, x + width / 2, self.emitter.top), "Metal2", "Metal3")
         return self.sheet.rect("Metal3", x - width / 2, self.emitter.top, x + width / 2, bus.center().y)
+
+    def record(self, name, landing, emitter_bus, current):
+        """Collector strap above the unit and its landing cuts, emitter cuts and strap below it."""
+        sheet = self.sheet
+        y = (self.collector.top + landing.bottom) / 2
+        sheet.record_wire(f"{name}_collector", "Metal1", self.collector.left - 0.3, y,
+                          self.collector.right + 0.3, y, current)
+        sheet.record_via(f"{name}_collector_via1", "Via1", landing, current)
+        sheet.record_via(f"{name}_emitter_via2", "Via2", self.emitter_cuts, current)
+        y = (self.emitter.bottom + emitter_bus.top) / 2
+        sheet.record_wire(f"{name}_emitter", "Metal3", self.emitter.left - 0.3, y,
+                          self.emitter.right + 0.3, y, current)
 
 
 class Rows:

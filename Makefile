@@ -63,10 +63,20 @@ probes: extract
 
 # Every bench of the mixer needs the extracted leaves' probes and the model,
 # which its configuration loads
+# A row that signoff/pending lists as unmet may miss; a bench that gives no
+# figure, or any other miss, fails
 typical: probes model
 	@mkdir -p build
-	$(SIGNOFF) sim signoff/frieze_upmix.toml $(BENCHES) --corner tt --samples 0 > build/typical.txt
-	@grep -v 'not measured' build/typical.txt
+	$(SIGNOFF) sim signoff/frieze_upmix.toml $(BENCHES) --corner tt --samples 0 > build/typical.txt; \
+	status=$$?; cat build/typical.txt; [ $$status -eq 0 ] && exit 0; \
+	if grep -q '^row [a-z0-9_]*, not measured' build/typical.txt; then exit 1; fi; \
+	missed=$$(sed -n 's/^row \([a-z0-9_]*\), missed.*/\1/p' build/typical.txt); \
+	[ -n "$$missed" ] || exit 1; \
+	for row in $$missed; do \
+	  grep -q "^frieze_upmix:spec:$$row " signoff/pending || \
+	    { echo "typical: row $$row is missed and not in signoff/pending" >&2; exit 1; }; \
+	  echo "typical: row $$row is missed, as signoff/pending lists"; \
+	done
 
 # Resistor current density at every corner, EN driven stiffly
 em: layout model

@@ -21,7 +21,12 @@ def second_order(freq, zeta, corner=50e6):
     return 1 / np.sqrt((1 - ratio ** 2) ** 2 + (2 * zeta * ratio) ** 2)
 
 
-def run(bench, folder, capsys):
+CLEAN_LOG = "Circuit: frieze_upmix test\nDoing analysis at TEMP = 27.000000\n"
+
+
+def run(bench, folder, capsys, log=CLEAN_LOG):
+    if log is not None:
+        (folder / "run.log").write_text(log)
     status = post.main([bench, "--folder", str(folder), "--vdd", "2.5"])
     out = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
@@ -434,3 +439,35 @@ def test_enable_without_the_stiff_record_fails(tmp_path, capsys):
     status, figures = run("enable", tmp_path, capsys)
     assert status == 1
     assert figures == {}
+
+
+# ============================================================================
+# Run log
+# ============================================================================
+
+NAN_LOG = CLEAN_LOG + "The temperature limiting function received NaN.\n"
+
+
+def test_thermal_nan_in_the_log_is_refused(two_units, capsys):
+    write_tran(two_units, "", 0.1, 0.001, 20.0, (1.1, 0.9))
+    write_tran(two_units, "_stiff", 0.1, 0.001, 20.0, (1.1, 0.9))
+    status, figures = run("tran", two_units, capsys, log=NAN_LOG)
+    assert status == 1
+    assert figures == {}
+    status, figures = run("tran", two_units, capsys)
+    assert status == 0
+
+
+def test_missing_log_is_refused(two_units, capsys):
+    write_tran(two_units, "", 0.1, 0.001, 20.0, (1.1, 0.9))
+    write_tran(two_units, "_stiff", 0.1, 0.001, 20.0, (1.1, 0.9))
+    status, figures = run("tran", two_units, capsys, log=None)
+    assert status == 1
+    assert figures == {}
+
+
+def test_gain_bench_is_exempt_from_the_nan(tmp_path, capsys):
+    write_tran(tmp_path, "", 0.1, 0.002, 20.0, (1.0, 1.0))
+    status, figures = run("gain", tmp_path, capsys, log=NAN_LOG)
+    assert status == 0
+    assert figures["cg_db"] == pytest.approx(10.0, abs=0.02)

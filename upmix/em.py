@@ -263,6 +263,10 @@ rload rf   0     50
 
 xdut  vcc vee veelo en iref ifp ifm lo rf frieze_upmix
 
+* Thermal nodes start at ambient, or the operating point at 85 C falls back
+* on gmin stepping (design note on the operating-point NaN)
+.include {root}/benches/thermal_nodeset.inc
+
 .control
 set num_threads=1
 option noinit

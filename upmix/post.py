@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from upmix import measure, netlist
+from upmix import measure, netlist, runlog
 from upmix.wrdata import read_wrdata
 
 # ============================================================================
@@ -472,6 +472,15 @@ BENCHES = {"tran": tran, "gain": gain, "compress": compress, "twotone": twotone,
            "lodrive": lodrive}
 
 
+# Benches whose run log may report the thermal NaN. enable holds units with no
+# current, where no start avoids it, and cannot take the thermal nodeset
+# because ngspice crashes on tf with one. gain is the flat top cell's and the
+# core's own bench, whose node names the nodeset does not follow. In both the
+# operating point equals the settled transient (design note on the
+# operating-point NaN).
+NAN_EXEMPT = {"enable", "gain"}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="upmix.post")
     parser.add_argument("bench", choices=sorted(BENCHES))
@@ -482,6 +491,8 @@ def main(argv=None):
         parser.error("needs --folder and --vdd, or SIGNOFF_DIR and SIGNOFF_VDD")
     figures = Figures()
     try:
+        if args.bench not in NAN_EXEMPT:
+            runlog.check(Path(args.folder) / "run.log")
         BENCHES[args.bench](Path(args.folder), float(args.vdd), figures)
     except (ValueError, OSError) as error:
         print(f"{args.bench}: no figure: {error}", file=sys.stderr)

@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := tran s22 stab enable
 CROSSINGS := ss_cold_high ff_hot_low res_slow_hbt_fast res_fast_hbt_slow
 
-.PHONY: all characterise layout pictures model extract probes rules typical em test signoff \
+.PHONY: FORCE all characterise layout pictures model extract probes rules typical em test signoff \
         check configs crossings mismatch absmax longrun twotone lodrive datasheet tables
 
 # ============================================================================
@@ -55,7 +55,8 @@ extract: layout
 probes: extract
 	$(PYTHON) -m upmix.netlist probes --top frieze_upmix --instance xdut --cells cells \
 	  $(foreach cell,$(LEAVES),--replace build/extracted/$(cell).spice) \
-	  --out benches/vce_probes.inc --enable benches/enable_probes.inc
+	  --out benches/vce_probes.inc --enable benches/enable_probes.inc \
+	  --nodeset benches/thermal_nodeset.inc
 
 # ============================================================================
 # Runs
@@ -88,13 +89,16 @@ em: layout model
 # against the current-density bench's currents at ff_hot
 EM_HOT := build/em_rules/spec/em/ff_hot/command.log
 
+RULES = $(SIGNOFF) sim signoff/frieze_upmix.toml em --corner ff_hot --samples 0 \
+          --out build/em_rules > build/em_rules.txt && \
+        for cell in $(DRAWN); do \
+          echo "$$cell:"; \
+          $(PYTHON) -m upmix.rules build/gds/$$cell.gds --top $$cell \
+            --straps build/gds/$$cell.straps.csv --currents $(EM_HOT) || exit 1; \
+        done | tee build/rules.txt; exit $${PIPESTATUS[0]}
+
 rules: layout model
-	$(SIGNOFF) sim signoff/frieze_upmix.toml em --corner ff_hot --samples 0 --out build/em_rules > build/em_rules.txt
-	@for cell in $(DRAWN); do \
-	  echo "$$cell:"; \
-	  $(PYTHON) -m upmix.rules build/gds/$$cell.gds --top $$cell \
-	    --straps build/gds/$$cell.straps.csv --currents $(EM_HOT) || exit 1; \
-	done | tee build/rules.txt; exit $${PIPESTATUS[0]}
+	@$(RULES)
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -107,11 +111,34 @@ signoff: layout model
 configs:
 	@echo $(CONFIGS)
 
-# Every ngspice log of the sign-off runs, for a NaN in the HBT's temperature
-check: all test rules signoff
-	$(PYTHON) -m upmix.runlog build/signoff
+# The tests, the rule script and every configuration run side by side, each
+# into a log of its own that is printed when all have ended. Their views are
+# built once before, so no run reads a GDS that another rewrites.
+CHECK_LOGS := build/check_test.log build/check_rules.log \
+              $(patsubst signoff/%.toml,build/check_%.log,$(CONFIGS))
+
+# The posts refuse a deck bench whose log reports the thermal NaN; the
+# command benches' logs are read here
+check: all
+	@$(MAKE) --no-print-directory -k -j $(words $(CHECK_LOGS)) $(CHECK_LOGS); status=$$?; \
+	cat $(CHECK_LOGS); exit $$status
+	$(PYTHON) -m upmix.runlog $(RUN)/spec/model $(RUN)/spec/em
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+build/check_test.log: FORCE
+	@mkdir -p build
+	$(PYTHON) -m pytest -q tests > $@ 2>&1
+
+build/check_rules.log: FORCE
+	@mkdir -p build
+	@{ $(RULES) ; } > $@ 2>&1
+
+build/check_%.log: FORCE
+	@mkdir -p build
+	$(SIGNOFF) run signoff/$*.toml > $@ 2>&1
+
+FORCE:
 
 # ============================================================================
 # Records outside CI

@@ -8,7 +8,7 @@ and the layout carry the same slip, so LVS still matches (checked with
 `signoff run signoff/core.toml --only lvs` on a patched copy). The bias
 bank's VB replica keeps its own 560 ohm, so the core's Gm current about
 doubles and the load drop takes the quad's headroom. Row op1db, on the model
-fitted in the same run, must catch it at every corner.
+fitted in the same run, caught it at every corner in the runs below.
 
 ## Slips tried
 Each slip was run through bench model on a patched copy at the corners
@@ -47,3 +47,15 @@ The layout script hung every Gm resistor from the first resistor's upper
 end, so a resistor of another length would have been drawn with its end
 off the emitter strap. It now hangs each resistor from its own upper end.
 The drawn core is unchanged (compared shape by shape with the previous GDS).
+
+## Row that catches it in the sign-off
+Rerunning the model bench at every corner for the fault took about 65
+CPU-minutes of the sign-off's 166. The fault now aims at row
+op1db_transistors, the compression sweep on the transistors to which the
+model's OP1dB is fitted. On a patched copy with the three leaves extracted
+(`signoff sim signoff/frieze_upmix.toml compress`, 2026-12-24) that row read
+-5.43 dBm at tt and -8.19 dBm at ff_hot against its -2.5 dBm target. At
+ss_cold the output never reached -4 dBm (at most -5.32 dBm over the sweep),
+so the bench stopped on the Vce figure at -4 dBm of output and gave no
+OP1dB. There the fault is caught by a stopped bench, not by a measured
+figure.

@@ -33,8 +33,10 @@ The block diagram below shows the signal path and the bias lines.
          └─ 2 x 50R to VB
     IREF, EN ─► bias ─ VB, VLO, VCE, VLOB, VEF ─► blocks
 
-The Gilbert core and the balun form one drawn cell, ``core``. The bias bank
-and the LO buffer are schematics with estimated wire loads.
+The part is drawn as three leaf cells and their assembly: the bias bank, the
+LO buffer, and the Gilbert core with the balun as one cell, ``core``. An
+xschem symbol, ``cells/frieze_upmix.sym``, carries the top cell's ports in
+the subcircuit's order.
 
 2. Ports
 ========
@@ -119,7 +121,7 @@ names another.
    * - LO available power (dBm, from 50 ohm), characterised
      - -6
      - -3
-     - 0
+     - +6
    * - RF load (ohm)
      -
      - 50
@@ -142,61 +144,22 @@ The SG13G2 Process Specification (section 3.1, npn13g2) gives BVCEO of
 Enabled and settled, no HBT exceeds 1.5 V at any corner, at the acceptance
 drive or with the output at -4 dBm (rows vce and compression_vce in
 section 4). With EN low or open no current flows, so VCC lands across every
-HBT whose collector has no other path. The table below gives, at ff_hot
-(2.625 V, three leaves extracted, bench enable of the run named in section 4), each
-group's largest Vce with EN low or open, its time above 1.5 V after EN rises
-and its base resistance to AC ground while disabled.
+HBT whose collector has no other path. The table below sums, by block, the
+largest Vce with EN low and with EN open, the largest Vce after EN rises,
+and the longest time above 1.5 V after EN rises, at ff_hot (2.625 V, the
+highest supply).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 18 22 26
-
-   * - Units
-     - EN low or open
-     - Above 1.5 V after EN rises
-     - Base resistance, disabled
-   * - LO buffer (4)
-     - 2.63 V
-     - 7 ns
-     - 2.5 kohm to 20 kohm
-   * - VLOB sinks, VB replicas (2)
-     - 2.63 V
-     - 169 ns
-     - 0.8 kohm to 0.8 kohm
-   * - VLOB delta-Vbe sink (4)
-     - 2.62 V
-     - 4 ns
-     - 2.9 kohm to 20 kohm
-   * - VEF sink, VLO replica (1)
-     - 2.62 V
-     - 2 ns
-     - 7.9 kohm to 25 kohm
-   * - EN follower (3)
-     - 2.51 V
-     - 1 ns
-     - 0.02 kohm to 17 kohm
-   * - Gm units (24)
-     - 2.40 V
-     - 126 ns
-     - 0.85 kohm to 0.85 kohm
-   * - CE units (8)
-     - 2.42 V
-     - 8 ns
-     - 2.9 kohm to 20 kohm
-   * - reference QR (1)
-     - 1.06 V
-     - 119 ns
-     - 0.8 kohm to 0.8 kohm
-   * - quad, EF, helper, replica lines and delta-Vbe diode (24)
-     - 0.23 V or less
-     - none
-     - 0.8 kohm to 33 kohm
+.. generated table disabled
+.. end of generated table disabled
 
 These states lie between BVCEO and BVCBO with the base tied through
 0.4 kohm to 9 kohm. The kit states no breakdown voltage for a resistively
 tied base, so they are not shown to be safe here. The Gm units and the
 VB-replica sinks stay above 1.5 V until VB has charged the board's IF
-coupling capacitors.
+coupling capacitors. The project's rows off_vce_low, off_vce_open and
+turn_on_vce hold these states to 1.5 V and are printed as unmet by every
+run, because no npn13G2-and-resistor circuit that draws microamperes when
+disabled keeps VCC off the unbiased units.
 
 3.3 Absolute maximum drive
 --------------------------
@@ -236,175 +199,43 @@ rppd 1.2 mA per um of width, rsil 0.3 mA a contact of one end). The
 current-density bench takes each resistor's body current at the operating
 point with EN driven stiffly (row em_ratio, run of section 4); ``make
 rules`` measures every recorded supply, ground and stack strap and via
-array of the drawn cells against the same bench's ff_hot currents.
+array of the drawn cells against the same bench's ff_hot currents. Row
+em_ratio is in the table of section 4. The table below gives the largest
+ratio of every recorded strap and via array.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15 15
-
-   * - Figure
-     - ss_cold
-     - tt
-     - ff_hot
-     - Limit
-   * - Largest resistor current over its limit
-     - 0.58
-     - 0.61
-     - 0.74
-     - 0.8 max
-   * - Largest strap or via array current over its limit, ff_hot
-     -
-     -
-     - 0.76
-     - 0.8 max
+.. generated table straps
+.. end of generated table straps
 
 4. Electrical characteristics
 =============================
 
-The table below gives every figure at the acceptance drive over the three
-corners: the least (min), tt (typ) and the greatest (max) of the three. All
-of them come from one run, ``signoff run signoff/frieze_upmix.toml`` of
-2026-12-24 on this tree (``make check`` on a clean clone), in which the bias
-bank, the LO buffer and the core are simulated from their extracted layouts
-(capacitance extraction) with the top cell's own netlist. Every tran figure
-is the worse of two runs, with the EN driver at 20 ohm and at 1 mohm. A figure marked *model* comes from the Verilog-A model fitted at
-each corner in the same run (section 9). The limit is the specification's
-unless the row says it is the project's own target.
+The table below gives every row of the sign-off configurations at the
+acceptance drive at the three corners, from one run that the table names.
+``python3 -m upmix.tables`` writes it from that run's figures. The mixer's
+configuration simulates the bias bank, the LO buffer and the core from their
+extracted layouts (capacitance extraction) with the top cell's own netlist.
+Row cg_top is taken on the whole part extracted, and rows cg_core, vb_settle
+and lo_peak on their leaf alone. Every tran figure is the worse of two runs,
+with the EN driver at 20 ohm and at 1 mohm. A row whose view is the model
+comes from the Verilog-A model fitted at each corner in the same run
+(section 9). Rows marked stretch gate nothing. A figure marked unmet misses
+its limit and stands in the project's pending list.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 8 8 8 8 16 22
-
-   * - Figure
-     - Min
-     - Typ
-     - Max
-     - Unit
-     - Limit
-     - Source, bench
-   * - Conversion gain, 1.9 GHz into 50 ohm
-     - +1.05
-     - +1.66
-     - +2.18
-     - dB
-     - -1 min at tt, -3 min
-     - three leaves extracted, tran
-   * - Conversion gain
-     - +1.08
-     - +1.69
-     - +2.21
-     - dB
-     -
-     - model, model
-   * - Model gain against the transistors, absolute
-     - 0.025
-     - 0.033
-     - 0.033
-     - dB
-     - 0.5 max
-     - model, model
-   * - LO at the RF port
-     - -52.5
-     - -49.7
-     - -46.8
-     - dBm
-     - -25 max (stretch -35)
-     - three leaves extracted, tran
-   * - LO at the RF port
-     - -52.5
-     - -49.8
-     - -46.8
-     - dBm
-     -
-     - model, model
-   * - S22 at 1.9 GHz, LO running
-     - -12.3
-     - -12.3
-     - -11.8
-     - dB
-     - -8 max
-     - three leaves extracted, s22
-   * - Output 1 dB compression
-     - -2.23
-     - -1.65
-     - -1.37
-     - dBm
-     - -4 min
-     - model, model
-   * - Output 1 dB compression
-     - -2.10
-     - -1.44
-     - -1.14
-     - dBm
-     - -2.5 min (own target)
-     - three leaves extracted, compress
-   * - OIP3, tones at 99 and 101 MHz over 1 us
-     - +10.3
-     - +10.7
-     - +10.7
-     - dBm
-     - +6 min (stretch +10)
-     - model, model
-   * - OIP3, tones at 99 and 101 MHz over 1 us
-     - +10.3 (ss_cold)
-     - +10.7
-     - not measured at ff_hot
-     - dBm
-     - +10 min (own target)
-     - three leaves extracted, twotone
-   * - OIP3, tones at 90 and 110 MHz over 100 ns
-     - +10.2
-     - +10.7
-     - +10.7
-     - dBm
-     -
-     - three leaves extracted, model (fit run)
-   * - Largest HBT Vce over the run, 71 units
-     - 1.12
-     - 1.12
-     - 1.18
-     - V
-     - 1.5 max
-     - three leaves extracted, tran
-   * - Largest HBT Vce at -4 dBm of output
-     - 1.44
-     - 1.44
-     - 1.45
-     - V
-     - 1.5 max (own target)
-     - three leaves extracted, compress
-   * - Smallest quad or Gm Vce at -4 dBm of output
-     - 0.37
-     - 0.38
-     - 0.39
-     - V
-     - 0.3 min (own target)
-     - three leaves extracted, compress
-   * - Supply power, VCC, EN and IREF
-     - 53.9
-     - 65.1
-     - 79.0
-     - mW
-     - 100 max at tt
-     - three leaves extracted, tran
-   * - Beta-helper loop phase margin
-     - 70.5
-     - 71.7
-     - 72.7
-     - deg
-     - 45 min
-     - three leaves extracted, stab
+.. generated table rows
+.. end of generated table rows
 
 The specification's OIP3 and OP1dB rows are judged on the model, whose
-two-tone run uses tones at 99 and 101 MHz over 1 us. The transistor figures
-beside them come from the compress and twotone benches of the same run.
+two-tone run uses tones at 99 and 101 MHz over 1 us. Row oip3_transistors
+uses tones at 95 and 105 MHz over 200 ns on the transistors. The
+specification's tones over 1 us on the transistors are a record outside the
+sign-off (``make twotone``, design note on the two-tone window).
 
 4.1 Compression and intercept
 -----------------------------
 
-The plots of sections 4.1 to 4.3 were drawn by ``make datasheet`` from the
-sign-off run made before the bias bank and the LO buffer were drawn (core
-extracted, the other blocks schematics), and were not redrawn on this tree.
+The plots of sections 4.1 and 4.3 are drawn by ``make datasheet`` from the
+run named in section 4, and the plot of section 4.2 by ``make lodrive``.
+Each plot's title names its run.
 
 The first plot shows the output power and conversion gain against IF drive
 at the three corners, on the extracted core (points) and on the model fitted
@@ -422,12 +253,66 @@ drive gives. The starred points are row oip3 at -20 dBm a tone.
 4.2 LO drive
 ------------
 
-The plot below gives conversion gain (solid) and LO leakage at the RF port
-(dashed) against LO frequency from 1.7 GHz to 1.9 GHz (bench losweep, with
-the RF at the LO frequency plus 100 MHz, run by ``make datasheet`` at the
-three corners because no row uses it) and against LO power from -6 dBm to
-0 dBm (the transistor runs of bench model in the sign-off run), on the
-extracted core.
+Bench lodrive repeats tran's drive at LO powers from -9 dBm to +6 dBm in
+3 dB steps at 1.8 GHz, and bench losweep at LO frequencies from 1.7 GHz to
+1.9 GHz at -3 dBm, with the RF at the LO frequency plus 100 MHz. ``make
+lodrive`` runs both at the three corners outside the sign-off. The plot
+gives conversion gain (solid) and LO leakage at the RF port (dashed) against
+LO frequency and LO power, and the largest Vce of the 71 HBT units against
+LO power. Each lodrive figure is the worse of the 20 ohm and the stiff EN
+driver.
+
+Gain (at least -3 dB, and -1 dB at tt), LO at the RF port (at most
+-25 dBm) and the largest Vce (at most 1.5 V) hold from -6 dBm to +6 dBm of
+LO at every corner, which is the characterised LO range of section 3.1. Its
+top lies 1 dB under the absolute maximum LO rating of +7 dBm. At -9 dBm the
+quad no longer switches fully and the gain falls under -3 dB. The other
+rows (S22, compression, intercept and the model's) are judged at -3 dBm
+only.
+
+.. generated table lodrive
+
+.. Generated from the run below. Do not edit by hand.
+
+Run: make lodrive of 2026-12-24 (signoff sim at tt, ss_cold and ff_hot), three leaves extracted, bench lodrive. Written by ``python3 -m upmix.tables``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO power (dBm)
+     - tt: gain, LO at RF, largest Vce
+     - ss_cold: gain, LO at RF, largest Vce
+     - ff_hot: gain, LO at RF, largest Vce
+   * - -9
+     - -3.08 dB, -57.2 dBm, 1.08 V
+     - -3.69 dB, -54.1 dBm, 1.07 V
+     - -3.21 dB, -58.6 dBm, 1.17 V
+   * - -6
+     - -0.24 dB, -53.6 dBm, 1.10 V
+     - -0.17 dB, -50.5 dBm, 1.10 V
+     - -0.68 dB, -55.6 dBm, 1.17 V
+   * - -3
+     - +1.66 dB, -49.7 dBm, 1.12 V
+     - +2.18 dB, -46.8 dBm, 1.12 V
+     - +1.05 dB, -52.5 dBm, 1.18 V
+   * - -0
+     - +2.54 dB, -45.8 dBm, 1.15 V
+     - +3.18 dB, -43.0 dBm, 1.18 V
+     - +1.93 dB, -49.1 dBm, 1.20 V
+   * - +3
+     - +2.90 dB, -42.2 dBm, 1.27 V
+     - +3.57 dB, -39.4 dBm, 1.29 V
+     - +2.30 dB, -45.5 dBm, 1.29 V
+   * - +6
+     - +3.06 dB, -38.8 dBm, 1.42 V
+     - +3.74 dB, -36.1 dBm, 1.43 V
+     - +2.47 dB, -42.2 dBm, 1.42 V
+   * - range where tran's rows hold
+     - -6 to +6 dBm
+     - -6 to +6 dBm
+     - -6 to +6 dBm
+
+.. end of generated table lodrive
 
 .. image:: datasheet_lo.png
 
@@ -443,31 +328,13 @@ s22). The starred points are row s22 at 1.9 GHz.
 5. Mismatch
 ===========
 
-Mismatch uses the kit's mismatch models with fixed seeds. The table below
-gives the LO at the RF port, the figure that mismatch moves most, at tt on
-the extracted core.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15 15
-
-   * - Run
-     - Samples
-     - Worst
-     - Above -25 dBm
-     - Sigma
-   * - Row lo_leak_mismatch, run of section 4
-     - 20
-     - -34.2 dBm
-     - 0
-     -
-   * - ``make mismatch``, outside CI, record in the design note on LO
-       leakage under mismatch, made before the bias bank and the LO buffer
-       were drawn and not rerun since
-     - 200
-     - -30.7 dBm
-     - 0
-     - 5.1 dB
+Mismatch uses the kit's mismatch models with fixed seeds. Row
+lo_leak_mismatch of section 4 gives the worst of 20 samples at tt for the LO
+at the RF port, the figure that mismatch moves most. ``make mismatch`` runs
+200 samples at tt outside the sign-off. Its record, in the design note on LO
+leakage under mismatch, was made before the bias bank and the LO buffer were
+drawn and has not been rerun since: worst -30.7 dBm, none above -25 dBm,
+sigma 5.1 dB.
 
 The Gm pair carries about 62 % of the mismatch power, found by running
 mismatch on one block at a time, which is why it has twelve units a side.
@@ -480,47 +347,11 @@ figures below come from bench enable of the run named in section 4, which
 raises EN from the rail with a 1 ns edge through 20 ohm and, on a second
 copy of the board, through a stiff source; each figure is the worse of the
 two. The EN pin current is that of the stiff driver, which draws the most.
+The EN driver must have 0 ohm to 20 ohm of source resistance. Rows
+disabled_current and enable_settling are in the table of section 4.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 12 12 12 8 16
-
-   * - Figure
-     - Min
-     - Typ
-     - Max
-     - Unit
-     - Limit
-   * - VCC current, EN low or open
-     - 0.015
-     - 0.018
-     - 0.020
-     - uA
-     - 10 max
-   * - VCC current, EN high, stiff driver
-     - 20.6
-     - 23.5
-     - 27.2
-     - mA
-     -
-   * - EN pin current, EN high, stiff driver
-     - 2.42
-     - 2.92
-     - 3.53
-     - mA
-     -
-   * - EN driver resistance
-     - 0
-     -
-     - 20
-     - ohm
-     -
-   * - Bias settling after EN rises
-     - 280
-     - 420
-     - 688
-     - ns
-     - 1000 max
+.. generated table enable
+.. end of generated table enable
 
 Settling is the time after EN rises until every bias line (VB, VLO, VCE,
 VLOB and VEF) stays within 1 % of its final value.
@@ -662,71 +493,14 @@ The table below gives the fitted parameters and the model's agreement with
 the transistors at each corner, from bench model of the run named in
 section 4.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Parameter or figure
-     - ss_cold
-     - tt
-     - ff_hot
-   * - gain
-     - 3.238
-     - 2.864
-     - 2.602
-   * - vsat (V)
-     - 0.301
-     - 0.345
-     - 0.390
-   * - c3
-     - 0.249
-     - 0.242
-     - 0.226
-   * - vlo (V)
-     - 0.179
-     - 0.153
-     - 0.147
-   * - kft
-     - 0.0111
-     - 0.0074
-     - 0.0033
-   * - rout (ohm)
-     - 31.0
-     - 32.3
-     - 31.7
-   * - cout (pF)
-     - 10.7
-     - 9.57
-     - 8.83
-   * - IF fit residual, rms (dB)
-     - 0.027
-     - 0.035
-     - 0.034
-   * - LO fit residual, rms (dB)
-     - 0.16
-     - 0.088
-     - 0.058
-   * - Conversion gain, transistors and model (dB)
-     - +2.25, +2.28
-     - +1.71, +1.74
-     - +1.09, +1.12
-   * - Output 1 dB compression, transistors and model (dBm)
-     - -2.03, -2.17
-     - -1.35, -1.59
-     - -1.06, -1.31
-   * - OIP3, transistors at 90 and 110 MHz and model at 99 and 101 MHz (dBm)
-     - +10.2, +10.3
-     - +10.6, +10.7
-     - +10.5, +10.6
-   * - LO at the RF port, transistors and model (dBm)
-     - -46.4, -46.4
-     - -50.0, -50.0
-     - -57.0, -57.0
+.. generated table model
+.. end of generated table model
 
 Row model_cg holds the model's conversion gain at the acceptance drive to
-within 0.5 dB of the transistors'. Row op1db is also held against a planted
-fault that draws the Gm emitter resistors 1.65 um long instead of 4.05 um in
-the schematic and the layout alike. LVS still matches, and in the fault run
-of the sign-off named in section 4 the model's OP1dB fell to -8.21 dBm at
-tt, -12.2 dBm at ss_cold and -5.36 dBm at ff_hot (design note on the
-planted Gm degeneration fault).
+within 0.5 dB of the transistors'. A planted fault draws the Gm emitter
+resistors 1.65 um long instead of 4.05 um in the schematic and the layout
+alike. LVS still matches. An earlier sign-off's fault run had the model's
+OP1dB at -8.21 dBm at tt, -12.2 dBm at ss_cold and -5.36 dBm at ff_hot. The
+sign-off now catches the fault on row op1db_transistors, the compression
+sweep that the model is fitted to (design note on the planted Gm
+degeneration fault).

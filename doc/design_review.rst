@@ -266,3 +266,97 @@ table names, with the three leaves extracted.
      - The follower feeds QH and the IREF pull-down only; VLO, VCE and the
        delta-Vbe feed stay on the pin.
      - Row power (66.7 mW at tt) and the tran rows at both EN drivers, met.
+
+5. Findings on the whole part drawn
+===================================
+
+The landed tree with all four cells drawn was run once more from a clean
+clone with an empty HOME, and read as netlists, layout scripts, run logs and
+waveforms. The table below gives each case in the same form, numbered as in
+that review. Each result comes from the run that the README's results table
+names, unless the row names a record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 28
+     - ``make typical``, the README's first command, stopped within 13 s on
+       a fresh clone, because it built the probes but not the model that
+       its configuration loads.
+     - high
+     - ``make typical`` and every other target that simulates the mixer
+       depend on the model as well as the probes.
+     - .ci/run runs ``make typical`` on the clean clone before anything
+       else is built, @TYPICAL@.
+   * - 29
+     - The whole CI run took 52 min of wall time and 198 CPU-minutes on
+       8 cores, set by the 1 us two-tone on the transistors (12, 14 and
+       32 min at tt, ss_cold and ff_hot).
+     - high
+     - Row oip3_transistors uses tones at 95 and 105 MHz over 200 ns, on a
+       5 MHz grid. The 1 us run at 99 and 101 MHz is bench twotonelong,
+       run by ``make twotone``. Design note on the two-tone window.
+     - Row oip3_transistors @OIP3@. .ci/run @CITIME@. ``make twotone``
+       record in the design note, @TWOTONE@.
+   * - 30
+     - Every ff_hot deck, and the enable and bias-settling decks at every
+       corner, printed "The temperature limiting function received NaN"
+       at the operating point and fell back on dynamic gmin stepping.
+     - medium
+     - @NANFIX@
+     - @NANCOVER@
+   * - 31
+     - The 16 balun EF and CE units carried 1.476 mA each on 1.6 um Metal1
+       collector straps at ff_hot, 0.92 of the kit's limit, and the straps
+       were not in the core's strap list.
+     - medium
+     - The balun and LO buffer collector straps are 2 um wide, and every
+       unit, supply and ground strap that carries DC is listed, 333 in
+       all. The em bench prints each collector net's largest unit current.
+       Design note on the unit straps.
+     - ``make rules``: the balun collector straps at 0.74 and the LO
+       buffer's at 0.71, largest of all @STRAPS@, met.
+   * - 32
+     - Figures that no named run printed: the disabled current as "under
+       1 nA", supply power at the 20 ohm driver only, the ff_hot
+       transistor OIP3 as "not measured", the bias bank and LO buffer
+       called schematics, plots of an older view, and a repeated table
+       header.
+     - medium
+     - ``python3 -m upmix.tables`` (``make tables``) writes every results
+       table of the README and the datasheet from one run's figures and
+       names the run and the view of each. The records outside the
+       sign-off name their own runs.
+     - ``tests/test_tables.py``; the tables come from @RUN@, passed.
+   * - 33
+     - With EN low or open the LO buffer and the VB-replica sinks carry the
+       whole VCC, and after EN rises the VB replicas stay above 1.5 V for
+       about 170 ns, but no row judged it.
+     - medium
+     - Rows off_vce_low, off_vce_open and turn_on_vce of the project's own,
+       at most 1.5 V at every corner, printed as unmet. No npn13G2 and
+       resistor circuit that draws microamperes when disabled keeps VCC
+       off the unbiased units.
+     - Rows off_vce_low, off_vce_open and turn_on_vce @OFFVCE@, unmet and
+       listed in ``signoff/pending``, which CI prints.
+   * - 34
+     - The EN pin sources 2.4 mA to 3.5 mA and must be driven from VCC
+       through at most 20 ohm, because the replica lines VLO and VCE hang
+       on the pin.
+     - medium
+     - Deferred. A follower cannot feed VLO and VCE (finding 23) until
+       those levels are lowered and fed by a shunt stage of low output
+       impedance, so the pin keeps its current and the datasheet states
+       it.
+     - Datasheet section 6, EN pin current @ENPIN@.
+   * - 35
+     - A stray deck at the project root carried an absolute kit path.
+     - low
+     - Removed.
+     - The tree.

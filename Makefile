@@ -68,6 +68,7 @@ probes: extract
 # figure, or any other miss, fails
 typical: probes model
 	@mkdir -p build
+	@echo "$(SIGNOFF) sim signoff/frieze_upmix.toml $(BENCHES) --corner tt --samples 0"; \
 	$(SIGNOFF) sim signoff/frieze_upmix.toml $(BENCHES) --corner tt --samples 0 > build/typical.txt; \
 	status=$$?; cat build/typical.txt; [ $$status -eq 0 ] && exit 0; \
 	if grep -q '^row [a-z0-9_]*, not measured' build/typical.txt; then exit 1; fi; \
@@ -118,11 +119,11 @@ CHECK_LOGS := build/check_test.log build/check_rules.log \
               $(patsubst signoff/%.toml,build/check_%.log,$(CONFIGS))
 
 # The posts refuse a deck bench whose log reports the thermal NaN; the
-# command benches' logs are read here
+# command benches' and the compress bench's logs are read here
 check: all
 	@$(MAKE) --no-print-directory -k -j $(words $(CHECK_LOGS)) $(CHECK_LOGS); status=$$?; \
 	cat $(CHECK_LOGS); exit $$status
-	$(PYTHON) -m upmix.runlog $(RUN)/spec/model $(RUN)/spec/em
+	$(PYTHON) -m upmix.runlog $(RUN)/spec/model $(RUN)/spec/em $(RUN)/spec/compress
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -471,3 +471,56 @@ def test_gain_bench_is_exempt_from_the_nan(tmp_path, capsys):
     status, figures = run("gain", tmp_path, capsys, log=NAN_LOG)
     assert status == 0
     assert figures["cg_db"] == pytest.approx(10.0, abs=0.02)
+
+
+# ============================================================================
+# compress
+# ============================================================================
+
+@pytest.fixture
+def core_units(tmp_path, monkeypatch):
+    units = tmp_path / "units.csv"
+    rows = [f"xdut.xcore.q{k},c{k},xdut.xcore.xgc_cp" for k in range(36)]
+    units.write_text("unit,collector,emitter\n" + "\n".join(rows) + "\n")
+    monkeypatch.setattr(post, "UNITS_CSV", units)
+    monkeypatch.setattr(post, "_simulated_units", lambda folder: 36)
+    return tmp_path
+
+
+def write_compress(folder, limit_volts):
+    """15 steps of a tanh limiter with 6 dB of small-signal gain into 50 ohm."""
+    time = np.arange(0, 30.001e-9, 2e-12)
+    for step, drive in enumerate((-20, -14, -10, -8, -7, -6, -5, -4, -3, -2, -1, 0, 1, 2, 3)):
+        emf = math.sqrt(8 * 100 * 1e-3 * 10 ** (drive / 10))
+        # the RF peak a 50 ohm load would see at this gain, before limiting
+        linear = math.sqrt(2 * 50 * 1e-3 * 10 ** ((drive + 6) / 10))
+        peak = limit_volts * math.tanh(linear / limit_volts)
+        rf = peak * np.cos(2 * math.pi * post.F_RF * time)
+        source = emf / 2 * np.sin(2 * math.pi * post.F_IF * time)
+        write_columns(folder / f"compress_{step}.txt", ["time", "v(rf)", "v(sifp)"],
+                      [time, rf, source])
+        # unit 0 rises with drive, the others hold 0.6 V over the common emitter
+        vce = [np.full_like(time, 1.0 + 0.01 * step)] + [np.full_like(time, 0.6)] * 35
+        write_columns(folder / f"compress_vce_{step}.txt",
+                      ["time", "v(xdut.xcore.xgc_cp)"] + [f"v(c{k})" for k in range(36)],
+                      [time, np.zeros_like(time), *vce])
+
+
+def test_compress_reads_vce_at_minus_4_dbm(core_units, capsys):
+    write_compress(core_units, limit_volts=0.5)
+    status, figures = run("compress", core_units, capsys)
+    assert status == 0
+    assert figures["cg_small_db"] == pytest.approx(6.0, abs=0.05)
+    assert figures["op1db_dbm"] < 0
+    assert "vce_max_m4_v" in figures
+    assert figures["vce_min_core_m4_v"] == pytest.approx(0.6)
+
+
+def test_compress_below_minus_4_dbm_gives_no_vce_there(core_units, capsys):
+    # a 0.15 V limit holds the output under -4 dBm (0.2 V peak into 50 ohm)
+    write_compress(core_units, limit_volts=0.15)
+    status, figures = run("compress", core_units, capsys)
+    assert status == 0
+    assert "op1db_dbm" in figures
+    assert max(figures[f"pout_dbm_{step}"] for step in range(15)) < -4
+    assert "vce_max_m4_v" not in figures and "vce_min_core_m4_v" not in figures

@@ -211,9 +211,14 @@ def compress(folder, vdd, figures):
     figures.add("ip1db_dbm", ip1db)
     figures.add("op1db_dbm", op1db)
 
-    # Vce at the specification's compression output
-    figures.add("vce_max_m4_v", measure.at_output(output, highest, OUTPUT_AT_DBM))
-    figures.add("vce_min_core_m4_v", measure.at_output(output, lowest, OUTPUT_AT_DBM))
+    # Vce at the specification's compression output. An output that never
+    # reaches it leaves both figures out, so their rows fail as unmeasured
+    # while the compression point is still given.
+    if max(output) >= OUTPUT_AT_DBM:
+        figures.add("vce_max_m4_v", measure.at_output(output, highest, OUTPUT_AT_DBM))
+        figures.add("vce_min_core_m4_v", measure.at_output(output, lowest, OUTPUT_AT_DBM))
+    else:
+        figures.note(f"output at most {max(output):.2f} dBm, no Vce at {OUTPUT_AT_DBM:g} dBm")
     figures.add("vce_max_sweep_v", max(highest))
     figures.add("vce_min_core_sweep_v", min(lowest))
 
@@ -477,8 +482,10 @@ BENCHES = {"tran": tran, "gain": gain, "compress": compress, "twotone": twotone,
 # because ngspice crashes on tf with one. gain is the flat top cell's and the
 # core's own bench, whose node names the nodeset does not follow. In both the
 # operating point equals the settled transient (design note on the
-# operating-point NaN).
-NAN_EXEMPT = {"enable", "gain"}
+# operating-point NaN). compress also runs the planted Gm degeneration fault,
+# whose faulted core takes the NaN at 85 C, so make check reads the sign-off's
+# own compress logs instead.
+NAN_EXEMPT = {"enable", "gain", "compress"}
 
 
 def main(argv=None):

@@ -52,10 +52,17 @@ The drawn core is unchanged (compared shape by shape with the previous GDS).
 Rerunning the model bench at every corner for the fault took about 65
 CPU-minutes of the sign-off's 166. The fault now aims at row
 op1db_transistors, the compression sweep on the transistors to which the
-model's OP1dB is fitted. On a patched copy with the three leaves extracted
-(`signoff sim signoff/frieze_upmix.toml compress`, 2026-12-24) that row read
--5.43 dBm at tt and -8.19 dBm at ff_hot against its -2.5 dBm target. At
-ss_cold the output never reached -4 dBm (at most -5.32 dBm over the sweep),
-so the bench stopped on the Vce figure at -4 dBm of output and gave no
-OP1dB. There the fault is caught by a stopped bench, not by a measured
-figure.
+model's OP1dB is fitted.
+
+The first clean-clone run of that choice did not catch the fault, because
+the row gave no value at two corners. At ss_cold the faulted output never
+reached -4 dBm (at most -5.32 dBm over the sweep), and the compress post
+refused the whole run for want of the Vce at -4 dBm of output. At ff_hot the
+faulted core took the thermal NaN at its operating point in spite of the
+nodeset, and the post refused the log. The post now leaves out only the two
+Vce figures at -4 dBm when the output never reaches it, so their rows fail as
+unmeasured, and the compress bench's NaN check moved from its post to `make
+check`, which reads the sign-off run's own compress logs. Run on that clean
+clone's fault folders, the compress post then gave an OP1dB of -8.19 dBm at
+tt, -12.2 dBm at ss_cold and -5.43 dBm at ff_hot, each under the -2.5 dBm
+target.

@@ -71,8 +71,10 @@ The other benches cannot take it as they stand:
   EN low.
 
 The bench posts (`upmix.post`) refuse a run whose log reports the message,
-except for enable and gain (top_gain), for the reasons above, and `make
-check` reads the logs of the model and em benches with `python3 -m
+except for enable and gain (top_gain), for the reasons above, and compress.
+The planted Gm degeneration fault runs compress, and its faulted core takes
+the NaN at 85 C in spite of the nodeset. `make check` therefore reads the
+logs of the sign-off's own compress, model and em runs with `python3 -m
 upmix.runlog`. The benches left with the message stand in signoff/pending
 as operating_point_nan.
 

@@ -150,6 +150,43 @@ and the longest time above 1.5 V after EN rises, at ff_hot (2.625 V, the
 highest supply).
 
 .. generated table disabled
+
+.. Generated from the run below. Do not edit by hand.
+
+Run: make check in the clean-clone .ci/run of 2026-12-24 (commit 849662f, 1598 s of wall time and 136 CPU-minutes on 8 cores), three leaves extracted, bench enable at ff_hot. Written by ``python3 -m upmix.tables``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Units
+     - EN low (V)
+     - EN open (V)
+     - After EN rises (V)
+     - Units over 1.5 V, EN low or open
+     - Longest above 1.5 V after EN rises (ns)
+   * - bias bank
+     - 15
+     - 2.63
+     - 2.63
+     - 2.65
+     - 10
+     - 169
+   * - LO buffer
+     - 4
+     - 2.63
+     - 2.63
+     - 2.63
+     - 4
+     - 7
+   * - core
+     - 52
+     - 2.42
+     - 2.42
+     - 2.42
+     - 32
+     - 126
+
 .. end of generated table disabled
 
 These states lie between BVCEO and BVCBO with the base tied through
@@ -204,6 +241,23 @@ em_ratio is in the table of section 4. The table below gives the largest
 ratio of every recorded strap and via array.
 
 .. generated table straps
+
+.. Generated from the run below. Do not edit by hand.
+
+Run: make check in the clean-clone .ci/run of 2026-12-24 (commit 849662f, 1598 s of wall time and 136 CPU-minutes on 8 cores), make rules, 333 straps and via arrays. Written by ``python3 -m upmix.tables``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Strap
+     - Ratio
+     - Limit
+   * - Largest strap or via array current over its limit, ff_hot
+     - xrtc_lower_strap
+     - 0.76
+     - 0.8 max
+
 .. end of generated table straps
 
 4. Electrical characteristics
@@ -222,6 +276,211 @@ comes from the Verilog-A model fitted at each corner in the same run
 its limit and stands in the project's pending list.
 
 .. generated table rows
+
+.. Generated from the run below. Do not edit by hand.
+
+Run: make check in the clean-clone .ci/run of 2026-12-24 (commit 849662f, 1598 s of wall time and 136 CPU-minutes on 8 cores). Written by ``python3 -m upmix.tables``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - View, bench
+   * - cg_typ
+     - conversion gain at 1.9 GHz, typical (main function)
+     - at least -1 dB
+     - 1.66
+     -
+     -
+     - three leaves extracted, tran
+   * - cg
+     - conversion gain at 1.9 GHz, every corner (main function)
+     - at least -3 dB
+     - 1.66
+     - 2.18
+     - 1.05
+     - three leaves extracted, tran
+   * - lo_leak
+     - LO at 1.8 GHz delivered to the 50 ohm RF load
+     - at most -25 dBm
+     - -49.7
+     - -46.8
+     - -52.5
+     - three leaves extracted, tran
+   * - lo_leak_mismatch
+     - LO at the RF port, every mismatch sample, worst of 20 mismatch samples
+     - at most -25 dBm
+     - -34.2
+     -
+     -
+     - three leaves extracted, tran
+   * - s22
+     - output reflection at 1.9 GHz with the LO running
+     - at most -8 dB
+     - -12.3
+     - -11.8
+     - -11.8
+     - three leaves extracted, s22
+   * - vce
+     - largest collector-emitter voltage of any HBT over the run, signal included
+     - at most 1.5 V
+     - 1.12
+     - 1.12
+     - 1.18
+     - three leaves extracted, tran
+   * - power
+     - mean power drawn from the supply, enable and reference pins
+     - at most 100 mW
+     - 66.7
+     -
+     -
+     - three leaves extracted, tran
+   * - bias_pm
+     - phase margin of the beta-helper loop in the bias mirror bank
+     - at least 45 deg
+     - 71.7
+     - 72.7
+     - 70.5
+     - three leaves extracted, stab
+   * - oip3
+     - output IP3, IF tones at 99 and 101 MHz, on the model
+     - at least 6 dBm
+     - 10.7
+     - 10.3
+     - 10.6
+     - model fitted in the same run, model
+   * - op1db
+     - output 1 dB compression point, on the model
+     - at least -4 dBm
+     - -1.65
+     - -2.23
+     - -1.37
+     - model fitted in the same run, model
+   * - model_cg
+     - model conversion gain against the transistors, absolute difference
+     - at most 0.5 dB
+     - 0.033
+     - 0.032
+     - 0.025
+     - model fitted in the same run, model
+   * - oip3_stretch
+     - output IP3 stretch goal, on the model
+     - at least 10 dBm, stretch
+     - 10.7
+     - 10.3
+     - 10.6
+     - model fitted in the same run, model
+   * - lo_leak_stretch
+     - LO leakage stretch goal
+     - at most -35 dBm, stretch
+     - -49.7
+     - -46.8
+     - -52.5
+     - three leaves extracted, tran
+   * - disabled_current
+     - VCC pin current with EN low or open, the worse
+     - at most 10 uA
+     - 0.018
+     - 0.015
+     - 0.02
+     - three leaves extracted, enable
+   * - enable_settling
+     - bias lines within 1 % of final after EN rises with a 1 ns edge
+     - at most 1000 ns
+     - 420
+     - 688
+     - 280
+     - three leaves extracted, enable
+   * - off_vce_low
+     - largest Vce of any HBT with EN low
+     - at most 1.5 V
+     - 2.50 (unmet)
+     - 2.38 (unmet)
+     - 2.63 (unmet)
+     - three leaves extracted, enable
+   * - off_vce_open
+     - largest Vce of any HBT with EN open
+     - at most 1.5 V
+     - 2.50 (unmet)
+     - 2.38 (unmet)
+     - 2.63 (unmet)
+     - three leaves extracted, enable
+   * - turn_on_vce
+     - largest Vce of any HBT after EN rises, from a 20 ohm and a stiff driver
+     - at most 1.5 V
+     - 2.53 (unmet)
+     - 2.41 (unmet)
+     - 2.65 (unmet)
+     - three leaves extracted, enable
+   * - op1db_transistors
+     - output 1 dB compression on transistors, 1.5 dB above the model row
+     - at least -2.5 dBm
+     - -1.44
+     - -2.10
+     - -1.14
+     - three leaves extracted, compress
+   * - oip3_transistors
+     - output IP3 on transistors, tones at 95 and 105 MHz over 200 ns
+     - at least 10 dBm
+     - 10.7
+     - 10.3
+     - 10.6
+     - three leaves extracted, twotone
+   * - compression_vce
+     - largest Vce of any HBT with the output at -4 dBm
+     - at most 1.5 V
+     - 1.44
+     - 1.45
+     - 1.44
+     - three leaves extracted, compress
+   * - compression_vce_floor
+     - smallest Vce of any quad or Gm unit with the output at -4 dBm
+     - at least 0.3 V
+     - 0.38
+     - 0.39
+     - 0.37
+     - three leaves extracted, compress
+   * - em_ratio
+     - largest resistor current over the kit's current-density limit, EN driven stiffly
+     - at most 0.8
+     - 0.61
+     - 0.58
+     - 0.74
+     - three leaves extracted, em
+   * - cg_top
+     - conversion gain at 1.9 GHz with the whole part extracted, every corner
+     - at least -3 dB
+     - 1.63
+     - 2.15
+     - 1.03
+     - whole part extracted, top_gain
+   * - cg_core
+     - conversion gain at 1.9 GHz with the extracted core, every corner
+     - at least -3 dB
+     - 1.78
+     - 2.32
+     - 1.17
+     - core extracted, tran
+   * - vb_settle
+     - VB within 1 % of its final value after EN rises, bias bank alone, every corner
+     - at most 1000 ns
+     - 358
+     - 641
+     - 214
+     - bias bank extracted, bias_settle
+   * - lo_peak
+     - 1.8 GHz peak at LOP into the quad's load, LO at -3 dBm (schematic's worst less 5 %)
+     - at least 0.15 V
+     - 0.17
+     - 0.15
+     - 0.17
+     - LO buffer extracted, lo_peak
+
 .. end of generated table rows
 
 The specification's OIP3 and OP1dB rows are judged on the model, whose
@@ -233,9 +492,11 @@ sign-off (``make twotone``, design note on the two-tone window).
 4.1 Compression and intercept
 -----------------------------
 
-The plots of sections 4.1 and 4.3 are drawn by ``make datasheet`` from the
-run named in section 4, and the plot of section 4.2 by ``make lodrive``.
-Each plot's title names its run.
+The plots of section 4 are drawn by ``make datasheet`` from the run named in
+section 4. The plot and table of section 4.2 come from the lodrive and
+losweep benches that ``make datasheet`` runs at the three corners on the
+same tree (``make lodrive`` runs them alone). Each plot's title names its
+run.
 
 The first plot shows the output power and conversion gain against IF drive
 at the three corners, on the extracted core (points) and on the model fitted
@@ -351,6 +612,40 @@ The EN driver must have 0 ohm to 20 ohm of source resistance. Rows
 disabled_current and enable_settling are in the table of section 4.
 
 .. generated table enable
+
+.. Generated from the run below. Do not edit by hand.
+
+Run: make check in the clean-clone .ci/run of 2026-12-24 (commit 849662f, 1598 s of wall time and 136 CPU-minutes on 8 cores), three leaves extracted, bench enable. Written by ``python3 -m upmix.tables``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VCC current, EN high, stiff driver
+     - mA
+     - 23.5
+     - 20.6
+     - 27.2
+   * - EN pin current, EN high, stiff driver
+     - mA
+     - 2.92
+     - 2.42
+     - 3.53
+   * - VCC current, EN low
+     - uA
+     - 0.018
+     - 0.015
+     - 0.02
+   * - VCC current, EN open
+     - uA
+     - 0.015
+     - 0.012
+     - 0.018
+
 .. end of generated table enable
 
 Settling is the time after EN rises until every bias line (VB, VLO, VCE,
@@ -494,6 +789,105 @@ the transistors at each corner, from bench model of the run named in
 section 4.
 
 .. generated table model
+
+.. Generated from the run below. Do not edit by hand.
+
+Run: make check in the clean-clone .ci/run of 2026-12-24 (commit 849662f, 1598 s of wall time and 136 CPU-minutes on 8 cores), three leaves extracted and the model, bench model. Written by ``python3 -m upmix.tables``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gain
+     -
+     - 2.88
+     - 3.28
+     - 2.61
+   * - vsat
+     - V
+     - 0.34
+     - 0.30
+     - 0.39
+   * - c3
+     -
+     - 0.24
+     - 0.25
+     - 0.23
+   * - vlo
+     - V
+     - 0.16
+     - 0.19
+     - 0.15
+   * - kft
+     -
+     - 0.0076
+     - 0.011
+     - 0.0055
+   * - rout
+     - ohm
+     - 32.2
+     - 30.9
+     - 31.6
+   * - cout
+     - pF
+     - 8.96
+     - 9.95
+     - 8.33
+   * - IF fit residual, rms
+     - dB
+     - 0.033
+     - 0.026
+     - 0.032
+   * - LO fit residual, rms
+     - dB
+     - 0.092
+     - 0.17
+     - 0.06
+   * - Conversion gain, transistors
+     - dB
+     - 1.66
+     - 2.18
+     - 1.05
+   * - Conversion gain, model
+     - dB
+     - 1.69
+     - 2.21
+     - 1.08
+   * - Output 1 dB compression, transistors
+     - dBm
+     - -1.44
+     - -2.10
+     - -1.14
+   * - Output 1 dB compression, model
+     - dBm
+     - -1.65
+     - -2.23
+     - -1.37
+   * - OIP3, transistors, tones at 90 and 110 MHz over 100 ns
+     - dBm
+     - 10.7
+     - 10.2
+     - 10.6
+   * - OIP3, model, tones at 99 and 101 MHz over 1 us
+     - dBm
+     - 10.7
+     - 10.3
+     - 10.6
+   * - LO at the RF port, transistors
+     - dBm
+     - -49.8
+     - -46.8
+     - -52.5
+   * - LO at the RF port, model
+     - dBm
+     - -49.8
+     - -46.8
+     - -52.5
+
 .. end of generated table model
 
 Row model_cg holds the model's conversion gain at the acceptance drive to

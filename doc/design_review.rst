@@ -293,7 +293,8 @@ names, unless the row names a record.
      - ``make typical`` and every other target that simulates the mixer
        depend on the model as well as the probes.
      - .ci/run runs ``make typical`` on the clean clone before anything
-       else is built, @TYPICAL@.
+       else is built, passed in the run that the README's results table names (242 s, its three unmet rows
+       being those that signoff/pending lists).
    * - 29
      - The whole CI run took 52 min of wall time and 198 CPU-minutes on
        8 cores, set by the 1 us two-tone on the transistors (12, 14 and
@@ -302,15 +303,25 @@ names, unless the row names a record.
      - Row oip3_transistors uses tones at 95 and 105 MHz over 200 ns, on a
        5 MHz grid. The 1 us run at 99 and 101 MHz is bench twotonelong,
        run by ``make twotone``. Design note on the two-tone window.
-     - Row oip3_transistors @OIP3@. .ci/run @CITIME@. ``make twotone``
-       record in the design note, @TWOTONE@.
+     - Row oip3_transistors (10.7, 10.3 and 10.6 dBm at tt, ss_cold and ff_hot), met. .ci/run took 1598 s of wall time and 136 CPU-minutes on 8 cores, met. ``make twotone``
+       record in the design note, 200 ns within 0.03 dB of 1 us at every corner.
    * - 30
      - Every ff_hot deck, and the enable and bias-settling decks at every
        corner, printed "The temperature limiting function received NaN"
        at the operating point and fell back on dynamic gmin stepping.
      - medium
-     - @NANFIX@
-     - @NANCOVER@
+     - ngspice starts each VBIC unit with no temperature rise, and at 85 C
+       its self-heating limiter hands the thermal node a NaN. A generated
+       nodeset of 0 on the 71 thermal nodes
+       (benches/thermal_nodeset.inc) starts them at ambient in every deck
+       of the mixer that can take it. Design note on the operating-point
+       NaN.
+     - The posts refuse a log with the message, and ``make check`` reads
+       the model and em benches' logs, passed. The operating point equals
+       a settled transient at ff_hot within 1 uV. enable, bias_settle,
+       lo_peak and top_gain cannot take the nodeset (an ngspice crash on
+       tf, and signoff's renaming of the flat cell's nodes) and stand in
+       ``signoff/pending`` as operating_point_nan, open.
    * - 31
      - The 16 balun EF and CE units carried 1.476 mA each on 1.6 um Metal1
        collector straps at ff_hot, 0.92 of the kit's limit, and the straps
@@ -321,7 +332,7 @@ names, unless the row names a record.
        all. The em bench prints each collector net's largest unit current.
        Design note on the unit straps.
      - ``make rules``: the balun collector straps at 0.74 and the LO
-       buffer's at 0.71, largest of all @STRAPS@, met.
+       buffer's at 0.71, largest of all (the bias bank's xrtc_lower_strap at 0.76), met.
    * - 32
      - Figures that no named run printed: the disabled current as "under
        1 nA", supply power at the 20 ohm driver only, the ff_hot
@@ -333,7 +344,7 @@ names, unless the row names a record.
        table of the README and the datasheet from one run's figures and
        names the run and the view of each. The records outside the
        sign-off name their own runs.
-     - ``tests/test_tables.py``; the tables come from @RUN@, passed.
+     - ``tests/test_tables.py``; the tables come from make check in the clean-clone .ci/run of 2026-12-24, passed.
    * - 33
      - With EN low or open the LO buffer and the VB-replica sinks carry the
        whole VCC, and after EN rises the VB replicas stay above 1.5 V for
@@ -343,7 +354,7 @@ names, unless the row names a record.
        at most 1.5 V at every corner, printed as unmet. No npn13G2 and
        resistor circuit that draws microamperes when disabled keeps VCC
        off the unbiased units.
-     - Rows off_vce_low, off_vce_open and turn_on_vce @OFFVCE@, unmet and
+     - Rows off_vce_low, off_vce_open and turn_on_vce (2.63, 2.63 and 2.65 V at ff_hot), unmet and
        listed in ``signoff/pending``, which CI prints.
    * - 34
      - The EN pin sources 2.4 mA to 3.5 mA and must be driven from VCC
@@ -354,7 +365,7 @@ names, unless the row names a record.
        those levels are lowered and fed by a shunt stage of low output
        impedance, so the pin keeps its current and the datasheet states
        it.
-     - Datasheet section 6, EN pin current @ENPIN@.
+     - Datasheet section 6, EN pin current (2.42 mA to 3.53 mA, ss_cold to ff_hot).
    * - 35
      - A stray deck at the project root carried an absolute kit path.
      - low

@@ -535,7 +535,7 @@ only.
 
 .. Generated from the run below. Do not edit by hand.
 
-Run: make lodrive of 2026-12-24 (signoff sim at tt, ss_cold and ff_hot), three leaves extracted, bench lodrive. Written by ``python3 -m upmix.tables``.
+Run: make datasheet of 2026-12-24 on commit 849662f (signoff sim at tt, ss_cold and ff_hot), three leaves extracted, bench lodrive. Written by ``python3 -m upmix.tables``.
 
 .. list-table::
    :header-rows: 1
@@ -660,10 +660,11 @@ with the LO frozen: bench noise holds the quad in one switching state by
 pulling the quad bases (LOP) with 150 uA of DC, which leaves at least
 99.9 % of each pair's current in one device, and runs ``.noise`` at the RF
 port into a noiseless 50 ohm load with the IF and LO ports terminated. Both
-states are run, and the worse is given. The figures are at 1.9 GHz on the
-extracted core. No row uses bench noise, so the sign-off does not run it;
-they come from ``make datasheet`` of 2026-12-24 on the same tree, which runs
-it with ``signoff sim`` at the three corners.
+states are run, and the worse is given. The figures are at 1.9 GHz with the
+three leaves extracted. No row uses bench noise, so the sign-off does not
+run it. They come from ``make datasheet`` of 2026-12-24 on the commit of the
+run named in section 4, which runs it with ``signoff sim`` at the three
+corners.
 
 .. list-table::
    :header-rows: 1
@@ -681,7 +682,7 @@ it with ``signoff sim`` at the three corners.
      - nV/rtHz
    * - The same, as power into 50 ohm
      - -157.0
-     - -156.6
+     - -156.5
      - -156.3
      - dBm/Hz
 
@@ -691,7 +692,7 @@ quad's own noise during the LO transitions and the noise that the real LO
 drive folds from its harmonics are not in it. It is an estimate, not a
 measured or simulated noise figure. The largest contributions at tt are the
 upper half of the OUTM load (9.1 %, it feeds the balun CE), the IF source
-and the on-chip IF termination (6.7 % and 6.1 %) and the two halves of the
+and the on-chip IF termination (6.7 % and 6.2 %) and the two halves of the
 OUTP load (4.2 % each).
 
 The kit's poly resistors were checked to make thermal noise in ``.noise``:

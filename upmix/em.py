@@ -319,37 +319,37 @@ def read_currents(log, resistors):
         raise RuntimeError(f"ngspice lists {len(simulated)} kit resistors, "
                            f"the netlist {len(resistors)}")
 
+    printed = _printed(log)
+    bodies = {resistor.name: _milliamps(printed, device(resistor)) for resistor in resistors}
+    pins = {pin: _milliamps(printed, f"i({source})") for pin, source in PINS.items()}
+    return bodies, pins
+
+
+def _printed(log):
+    """Every value that the log's print lines give, by lower-case vector name."""
     printed = {}
     for name, value in PRINTED.findall(log):
         try:
             printed[name.lower()] = float(value)
         except ValueError:
             raise RuntimeError(f"{name} is {value!r}, not a number") from None
+    return printed
 
-    def current(name):
-        if name not in printed:
-            raise RuntimeError(f"ngspice printed no {name}")
-        return abs(printed[name]) * 1e3
 
-    bodies = {resistor.name: current(device(resistor).lower()) for resistor in resistors}
-    pins = {pin: current(f"i({source})") for pin, source in PINS.items()}
-    return bodies, pins
+def _milliamps(printed, vector):
+    """Magnitude of one printed current, in mA."""
+    if vector.lower() not in printed:
+        raise RuntimeError(f"ngspice printed no {vector}")
+    return abs(printed[vector.lower()]) * 1e3
 
 
 def read_units(log, units):
     """Largest collector or emitter current of one unit in each group, in mA."""
-    printed = {name.lower(): value for name, value in PRINTED.findall(log)}
+    printed = _printed(log)
     groups = {}
     for unit in units:
         for vector in terminals(unit):
-            if vector.lower() not in printed:
-                raise RuntimeError(f"ngspice printed no {vector}")
-            try:
-                value = abs(float(printed[vector.lower()])) * 1e3
-            except ValueError:
-                raise RuntimeError(f"{vector} is {printed[vector.lower()]!r}, "
-                                   f"not a number") from None
-            groups[unit.group] = max(groups.get(unit.group, 0.0), value)
+            groups[unit.group] = max(groups.get(unit.group, 0.0), _milliamps(printed, vector))
     return groups
 
 

@@ -711,7 +711,9 @@ each collector and base group, and the 24 Gm units lie in two mirrored rows
 that share one centre, each beside its own emitter resistor. In the bias
 bank the VB replicas flank the reference and the delta-Vbe cell is
 common-centroid. Every cell passes the kit's KLayout DRC deck and Magic and
-netgen LVS in its own configuration of the run named in section 4.
+netgen LVS in its own configuration of the run named in section 4. The
+widths and areas below are the drawn layout's, as printed by that run
+(figures CELL.area_um2) and by ``make layout``.
 
 .. list-table::
    :header-rows: 1

@@ -371,3 +371,58 @@ names, unless the row names a record.
      - low
      - Removed.
      - The tree.
+
+6. Findings on the quadrature mode
+==================================
+
+The same review worked five cases of the quadrature pair that the
+specification names as later work. The pair is not built, so none of these
+is covered yet; signoff/pending lists it as row frieze_iq, which CI prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 21
+     - Gain moves about 2.5 dB over LO -6 dBm to 0 dBm, because the quad is
+       only partly switched.
+     - medium
+     - The quadrature mode's LO paths limit.
+     - Open: frieze_iq is not built. For the single mixer, bench lodrive
+       (datasheet section 4.2) gives -0.24 dB to +2.54 dB at tt over that
+       range, with every tran row held from -6 dBm to +6 dBm.
+   * - 24
+     - Each RC-CR output carries about 28 mV at -3 dBm of LO, and a copy of
+       the LO buffer in each path gives too little swing at the quad for
+       the sideband suppression rows.
+     - high
+     - A linear pre-gain of about 16 dB, then a limiting differential pair,
+       in each LO path.
+     - Open: frieze_iq is not built.
+   * - 25
+     - A limiting single-ended stage cuts off at 1.75 V to 1.85 V of Vce and
+       draws LO current from VCC, which reaches the RF load past the
+       balun's null.
+     - high
+     - Limit in a differential pair with one input AC-grounded, bases
+       referenced to VCC, local decoupling.
+     - Open: frieze_iq is not built.
+   * - 26
+     - A second Gm pair and a second buffer of today's kind leave no power
+       for limiting under the 100 mW row.
+     - medium
+     - Each LO path, whole, fits in the LO buffer's 4.7 mA.
+     - Open: frieze_iq is not built.
+   * - 27
+     - Four IF coupling capacitors double the charge that VB must deliver
+       after EN rises.
+     - medium
+     - The EN follower of finding 23 (landed in the bias bank).
+     - Open: frieze_iq's enable bench is not built. The single mixer's
+       row enable_settling holds with its two 1 nF capacitors (688 ns at
+       ss_cold, README results table).

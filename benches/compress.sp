@@ -69,7 +69,13 @@ foreach drive -20 -14 -10 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3
   alterparam icp = $&icp
   alterparam icm = $&icm
   reset
-  tran 2p 30n 0 5p
+  * The sweep reads 10 to 20 ns; the first step runs on to 30 ns for the
+  * LO feedthrough over tran's window (design note on the compression window)
+  if step = 0
+    tran 2p 30n 0 5p
+  else
+    tran 2p 20n 0 5p
+  end
   wrdata compress_{$&step}.txt v(rf) v(sifp)
   wrdata compress_vce_{$&step}.txt $vce_vectors
   let step = step + 1

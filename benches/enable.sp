@@ -108,20 +108,28 @@ echo "vce_open_max_v = $&open_max"
 echo "vce_rise_max_v = $&rise_max"
 echo "largest Vce with EN low in $low_unit, with EN open in $open_unit, after EN rises in $rise_unit"
 
-* Base resistance to AC ground of every unit, EN low and open
+* Base resistance to AC ground of every unit, EN low and open, solved once
+* a base net: the first unit of each net carries a 1
 op
 let role = 0
-foreach item $base_pairs
+foreach item $base_triples
   if role = 0
     set unit = $item
   end
   if role = 1
-    tf v(xlow.$item) vsupl
-    let resistance = "output_impedance_at_V(xlow.$item)"
-    echo "rb_low_$unit = $&resistance"
-    tf v(xopen.$item) vsupo
-    let resistance = "output_impedance_at_V(xopen.$item)"
-    echo "rb_open_$unit = $&resistance"
+    set base = $item
+  end
+  if role = 2
+    if $item > 0
+      tf v(xlow.$base) vsupl
+      let resistance = "output_impedance_at_V(xlow.$base)"
+      set rb_low = $&resistance
+      tf v(xopen.$base) vsupo
+      let resistance = "output_impedance_at_V(xopen.$base)"
+      set rb_open = $&resistance
+    end
+    echo "rb_low_$unit = $rb_low"
+    echo "rb_open_$unit = $rb_open"
     let role = -1
   end
   let role = role + 1

@@ -4,6 +4,7 @@
 
 import math
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -60,6 +61,18 @@ def test_prepare_replaces_top_and_listed_cells(tmp_path):
 def test_prepare_refuses_substitution_not_found_once(tmp_path, substitution):
     with pytest.raises(ValueError, match="not once"):
         prepared(tmp_path, substitutions=[substitution])
+
+
+def test_lo_runs_keep_one_transient_of_the_tran_deck(tmp_path):
+    root = Path(__file__).resolve().parents[1]
+    runs = [run for run in model.transistor_runs() if run.name.startswith("lo_")]
+    assert len(runs) == len(model.LO_POWERS) - 1
+    for run in runs:
+        run.prepare(tmp_path, root, ".include header", {"bias", "lo_buffer", "core"})
+        text = (run.folder / "run.sp").read_text()
+        assert text.count("\ntran ") == 1
+        assert "alter rend" not in text and "tran_stiff" not in text
+        assert "wrdata tran.txt" in text
 
 
 def test_prepare_refuses_deck_without_top_cell(tmp_path):
@@ -141,11 +154,27 @@ def test_sweep_reads_drive_and_output(tmp_path):
                   [time, 0.1 * np.cos(2 * math.pi * model.F_RF * time)
                    + 0.003 * np.cos(2 * math.pi * model.F_LO * time),
                    0.04472 * np.cos(2 * math.pi * model.F_IF * time)])
-    drive, power, usb, lo = model.sweep(tmp_path, "compress", 1)
+    drive, power, usb, (usb_first, lo_first) = model.sweep(tmp_path, "compress", 1)
 
     # 44.7 mV a side is 89.4 mV of EMF behind 2 x 50 ohm: -20 dBm available,
     # and 44.7 mV across the model's 100 ohm input
     assert drive[0] == pytest.approx(0.04472, rel=1e-3)
     assert power[0] == pytest.approx(-20.0, abs=0.01)
     assert usb[0] == pytest.approx(0.1, rel=1e-3)
-    assert lo[0] == pytest.approx(0.003, rel=1e-3)
+    assert usb_first == pytest.approx(0.1, rel=1e-3)
+    assert lo_first == pytest.approx(0.003, rel=1e-3)
+
+
+def test_sweep_reads_steps_from_10_ns_and_the_first_step_from_20_ns(tmp_path):
+    # 0.1 V of USB up to 20 ns and 0.2 V after; the LO appears at 20 ns
+    time = np.arange(0, 31e-9, 2e-12)
+    late = time >= 20e-9
+    rf = np.where(late, 0.2, 0.1) * np.cos(2 * math.pi * model.F_RF * time) \
+        + late * 0.003 * np.cos(2 * math.pi * model.F_LO * time)
+    for step in (0, 1):
+        write_columns(tmp_path / f"compress_{step}.txt", ["time", "v(rf)", "v(sifp)"],
+                      [time, rf, 0.04472 * np.cos(2 * math.pi * model.F_IF * time)])
+    _, _, usb, (usb_first, lo_first) = model.sweep(tmp_path, "compress", 2)
+    assert usb == pytest.approx([0.1, 0.1], rel=1e-3)
+    assert usb_first == pytest.approx(0.2, rel=1e-3)
+    assert lo_first == pytest.approx(0.003, rel=1e-3)

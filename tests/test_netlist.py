@@ -187,7 +187,14 @@ def test_enable_probes_of_pair(tmp_path):
     text = path.read_text()
     assert "set vce_triples = ( xa_xq1 xdut.mid xdut.xa.eq xb_xq1 out xdut.xb.eq " \
            "xqo vcc xdut.eo )" in text
-    assert "set base_pairs = ( xa_xq1 in xb_xq1 xdut.mid xqo out )" in text
+    assert "set base_triples = ( xa_xq1 in 1 xb_xq1 xdut.mid 1 xqo out 1 )" in text
+
+
+def test_enable_probes_list_a_shared_base_once(tmp_path):
+    path = tmp_path / "enable.inc"
+    bases = {"xdut.xa.xq1": "in", "xdut.xb.xq1": "out", "xdut.xqo": "in"}
+    write_enable_probes(PAIR_UNITS, bases, path, "test")
+    assert "set base_triples = ( xa_xq1 in 1 xqo in 0 xb_xq1 out 1 )" in path.read_text()
 
 
 def test_enable_probes_refuse_ground_and_missing_base(tmp_path):

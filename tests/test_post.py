@@ -516,6 +516,20 @@ def test_compress_reads_vce_at_minus_4_dbm(core_units, capsys):
     assert figures["vce_min_core_m4_v"] == pytest.approx(0.6)
 
 
+def test_compress_reads_vce_inside_its_window_only(core_units, capsys):
+    write_compress(core_units, limit_volts=0.5)
+    # unit 0 of the first step spikes to 3 V before 10 ns and after 20 ns
+    path = core_units / "compress_vce_0.txt"
+    rows = np.loadtxt(path, skiprows=1)
+    outside = (rows[:, 0] < 9e-9) | (rows[:, 0] > 21e-9)
+    rows[outside, 2] = 3.0
+    names = path.read_text().splitlines()[0].split()
+    write_columns(path, names, list(rows.T))
+    status, figures = run("compress", core_units, capsys)
+    assert status == 0
+    assert figures["vce_max_sweep_v"] == pytest.approx(1.14)
+
+
 def test_compress_below_minus_4_dbm_gives_no_vce_there(core_units, capsys):
     # a 0.15 V limit holds the output under -4 dBm (0.2 V peak into 50 ohm)
     write_compress(core_units, limit_volts=0.15)

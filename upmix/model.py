@@ -14,8 +14,8 @@ from pathlib import Path
 import numpy as np
 
 from upmix import fit, measure
-from upmix.post import (EMPTY_BINS, F_IF, F_LO, F_RF, FLOOR_MARGIN_DB, IF_TONES, P_IF_DBM,
-                         P_LO_DBM, R_LOAD, SWEEP_WINDOW, TWO_TONE_WINDOW, WINDOW, Figures,
+from upmix.post import (COMPRESS_WINDOW, EMPTY_BINS, F_IF, F_LO, F_RF, FLOOR_MARGIN_DB, IF_TONES,
+                         P_IF_DBM, P_LO_DBM, R_LOAD, SWEEP_WINDOW, TWO_TONE_WINDOW, WINDOW, Figures,
                          checked_products, products)
 from upmix.wrdata import read_wrdata
 
@@ -36,6 +36,13 @@ MODEL_EMPTY           = EMPTY_BINS
 MODEL_TWO_TONE_DRIVES = (-30.0, -25.0, -20.0, -15.0, -10.0, -5.0)
 
 R_IF                  = 100.0
+# The fit reads the 20 ohm driver's run at each LO power; the stiff driver's
+# second transient in tran's deck serves tran's rows, so it is cut here
+STIFF_DRIVER          = ("* Stiff EN driver, with the same capacitor start\n"
+                         "alter rend = 1e-3\n"
+                         "tran 2p 30n 0 5p\n"
+                         "wrdata tran_stiff.txt v(rf) i(vsup)\n"
+                         "wrdata vce_stiff.txt $vce_vectors\n")
 WORKERS               = 3
 
 TOP_INCLUDE           = ".include $ROOT/cells/frieze_upmix.sp"
@@ -121,7 +128,8 @@ def transistor_runs():
     for power in LO_POWERS:
         if power != P_LO_DBM:
             runs.append(Run(_lo_name(power), "benches/tran.sp", ["tran.txt"],
-                            [(".param plo = -3\n", f".param plo = {power:g}\n")]))
+                            [(".param plo = -3\n", f".param plo = {power:g}\n"),
+                             (STIFF_DRIVER, "")]))
     return runs
 
 
@@ -154,16 +162,18 @@ def _if_drive(path, freqs, window):
 
 
 def sweep(folder, prefix, steps):
-    """Drive amplitude, available power and USB and LO phasors of a sweep."""
-    drive, power, usb, lo = [], [], [], []
+    """Drive amplitude, available power and USB phasors of a sweep, and the
+    USB and LO phasors of its first step over tran's window."""
+    drive, power, usb = [], [], []
     for step in range(steps):
         path = folder / f"{prefix}_{step}.txt"
-        (amplitude,), (available,) = _if_drive(path, [F_IF], WINDOW)
+        (amplitude,), (available,) = _if_drive(path, [F_IF], COMPRESS_WINDOW)
         drive.append(amplitude)
         power.append(available)
-        usb.append(abs(_tone(path, "v(rf)", F_RF, WINDOW)))
-        lo.append(abs(_tone(path, "v(rf)", F_LO, WINDOW)))
-    return np.array(drive), np.array(power), np.array(usb), np.array(lo)
+        usb.append(abs(_tone(path, "v(rf)", F_RF, COMPRESS_WINDOW)))
+    first = folder / f"{prefix}_0.txt"
+    acceptance = (abs(_tone(first, "v(rf)", F_RF, WINDOW)), abs(_tone(first, "v(rf)", F_LO, WINDOW)))
+    return np.array(drive), np.array(power), np.array(usb), acceptance
 
 
 def _amplitude(dbm):
@@ -183,7 +193,7 @@ def fit_transistors(folder, figures):
     z_lo = fit.source_impedance(rout, cout, F_LO)
 
     # Compression sweep, referred to the Thevenin source
-    drive, power, usb, lo = sweep(folder / "compress", "compress", COMPRESS_STEPS)
+    drive, power, usb, (usb_first, lo_first) = sweep(folder / "compress", "compress", COMPRESS_STEPS)
     source = np.array([fit.to_source(amplitude, z_rf) for amplitude in usb])
 
     # Two tones at 90 and 110 MHz
@@ -198,7 +208,7 @@ def fit_transistors(folder, figures):
     lo_amplitudes, lo_gains, lo_leaks = [], [], []
     for power_dbm in LO_POWERS:
         if power_dbm == P_LO_DBM:
-            gain, leak = usb[0], lo[0]
+            gain, leak = usb_first, lo_first
         else:
             path = folder / _lo_name(power_dbm) / "tran.txt"
             gain = abs(_tone(path, "v(rf)", F_RF, WINDOW))
@@ -211,7 +221,7 @@ def fit_transistors(folder, figures):
     # Conversion gain and feedthrough behind the source
     acceptance = lo_amplitudes[LO_POWERS.index(P_LO_DBM)]
     gain = g0 / (fit.lo_fundamental(acceptance / vlo) / 2)
-    kft = fit.to_source(lo[0], z_lo) / acceptance
+    kft = fit.to_source(lo_first, z_lo) / acceptance
     parameters = fit.Parameters(gain=gain, vsat=vsat, c3=c3, vlo=vlo, kft=kft,
                                 rout=rout, cout=cout)
 
@@ -223,7 +233,7 @@ def fit_transistors(folder, figures):
     figures.add("tr_cg_db", transistor_cg)
     figures.add("tr_op1db_dbm", op1db)
     figures.add("tr_oip3_20mhz_dbm", oip3)
-    figures.add("tr_lo_ft_dbm", measure.dbm(lo[0], R_LOAD))
+    figures.add("tr_lo_ft_dbm", measure.dbm(lo_first, R_LOAD))
     for step in range(COMPRESS_STEPS):
         figures.add(f"tr_pin_dbm_{step}", power[step])
         figures.add(f"tr_pout_dbm_{step}", output_dbm[step])
@@ -251,14 +261,14 @@ def fit_transistors(folder, figures):
 
 def measure_model(folder, transistor_cg, figures):
     # Compression and feedthrough
-    _, power, usb, lo = sweep(folder / "model_compress", "model_compress", COMPRESS_STEPS)
+    _, power, usb, (_, lo_first) = sweep(folder / "model_compress", "model_compress", COMPRESS_STEPS)
     output_dbm = [measure.dbm(amplitude, R_LOAD) for amplitude in usb]
     _, op1db, _ = measure.compression_point(power, output_dbm)
     cg = output_dbm[0] - power[0]
     figures.add("cg_db", cg)
     figures.add("op1db_dbm", op1db)
     figures.add("cg_error_db", abs(cg - transistor_cg))
-    figures.add("lo_ft_dbm", measure.dbm(lo[0], R_LOAD))
+    figures.add("lo_ft_dbm", measure.dbm(lo_first, R_LOAD))
     for step in range(COMPRESS_STEPS):
         figures.add(f"model_pin_dbm_{step}", power[step])
         figures.add(f"model_pout_dbm_{step}", output_dbm[step])

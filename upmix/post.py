@@ -26,6 +26,12 @@ WINDOW     = (20e-9, 30e-9)
 R_LOAD     = 50.0
 UNITS_CSV  = Path("benches/vce_units.csv")
 
+# The compression sweep reads 10 to 20 ns: with the coupling capacitors
+# started at their steady state its figures lie within 0.02 dB and 1 mV of
+# tran's 20 to 30 ns window (design note on the compression window). Its first
+# step runs to 30 ns, and gives the LO feedthrough at the acceptance drive over
+# tran's window.
+COMPRESS_WINDOW = (10e-9, 20e-9)
 OUTPUT_AT_DBM = -4.0
 # Quad and Gm units are the ones on the quad's common emitters CP and CM,
 # which keep their names in the schematic and the extracted core alike
@@ -169,9 +175,9 @@ def _checked_vce(record, simulated):
     return check
 
 
-def _available_dbm(time, source):
+def _available_dbm(time, source, window=WINDOW):
     """Available power of the 2 x 50 ohm IF source from one side's EMF."""
-    emf = 2 * abs(measure.tone(time, source, F_IF, *WINDOW))
+    emf = 2 * abs(measure.tone(time, source, F_IF, *window))
     return 10 * np.log10(emf ** 2 / (8 * 2 * R_LOAD) / 1e-3)
 
 
@@ -190,13 +196,15 @@ def compress(folder, vdd, figures):
     for step in steps:
         data = read_wrdata(folder / f"compress_{step}.txt", ["v(rf)", "v(sifp)"])
         time = data["time"]
-        drive.append(_available_dbm(time, data["v(sifp)"]))
-        output.append(measure.dbm(abs(measure.tone(time, data["v(rf)"], F_RF, *WINDOW)), R_LOAD))
+        drive.append(_available_dbm(time, data["v(sifp)"], COMPRESS_WINDOW))
+        output.append(measure.dbm(abs(measure.tone(time, data["v(rf)"], F_RF, *COMPRESS_WINDOW)),
+                                  R_LOAD))
 
         # Vce extremes over the window
         record = folder / f"compress_vce_{step}.txt"
         check = _checked_vce(record, simulated)
-        inside = read_wrdata(record, [])["time"] >= WINDOW[0]
+        vce_time = read_wrdata(record, [])["time"]
+        inside = (vce_time >= COMPRESS_WINDOW[0]) & (vce_time <= COMPRESS_WINDOW[1])
         highest.append(max(trace[inside].max() for trace in check.traces.values()))
         lowest.append(min(check.traces[unit][inside].min() for unit in core_units))
 

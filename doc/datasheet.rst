@@ -485,7 +485,8 @@ Run: make check in the clean-clone .ci/run of 2026-12-24 (commit 849662f, 1598 s
 
 The specification's OIP3 and OP1dB rows are judged on the model, whose
 two-tone run uses tones at 99 and 101 MHz over 1 us. Row oip3_transistors
-uses tones at 95 and 105 MHz over 200 ns on the transistors. The
+uses tones at 90 and 110 MHz over 100 ns on the transistors, the run to
+which the model's c3 is fitted. The
 specification's tones over 1 us on the transistors are a record outside the
 sign-off (``make twotone``, design note on the two-tone window).
 
@@ -773,7 +774,7 @@ same sources and load:
 - rout and cout from the RF port's impedance at 1.9 GHz with the LO running
   (the s22 deck);
 - c3 so that the model gives the transistors' third-order products at
-  -20 dBm a tone with tones at 90 and 110 MHz (100 ns window from 120 ns),
+  -20 dBm a tone with tones at 90 and 110 MHz (100 ns window from 20 ns),
   and vsat and the small-signal gain from the shape of the compression
   sweep up to 1.5 dB of compression, in dB;
 - vlo from the conversion gain at LO powers of -6 dBm to 0 dBm;

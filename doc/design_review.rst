@@ -300,11 +300,19 @@ names, unless the row names a record.
        8 cores, set by the 1 us two-tone on the transistors (12, 14 and
        32 min at tt, ss_cold and ff_hot).
      - high
-     - Row oip3_transistors uses tones at 95 and 105 MHz over 200 ns, on a
+     - Row oip3_transistors used tones at 95 and 105 MHz over 200 ns, on a
        5 MHz grid. The 1 us run at 99 and 101 MHz is bench twotonelong,
-       run by ``make twotone``. Design note on the two-tone window.
-     - Row oip3_transistors (10.7, 10.3 and 10.6 dBm at tt, ss_cold and ff_hot), met. .ci/run took 1598 s of wall time and 136 CPU-minutes on 8 cores, met. ``make twotone``
-       record in the design note, 200 ns within 0.03 dB of 1 us at every corner.
+       run by ``make twotone``. Design note on the two-tone window. On a
+       slower machine the tree then took 2841 s and 256 CPU-minutes, so
+       the row now reads the model fit's transistor two-tone (90 and
+       110 MHz over 100 ns), and the compression sweep, the enable and
+       stab benches and the model bench's LO runs were shortened. Design
+       note on sign-off time.
+     - Row oip3_transistors (10.7, 10.2 and 10.6 dBm at tt, ss_cold and
+       ff_hot, 0.07 to 0.09 dB under the 1 us record), met. ``make
+       twotone`` record in the design note, 200 ns within 0.03 dB of 1 us
+       at every corner. .ci/run time: see the run that the README's results
+       table names.
    * - 30
      - Every ff_hot deck, and the enable and bias-settling decks at every
        corner, printed "The temperature limiting function received NaN"

@@ -27,7 +27,7 @@ COMPRESS_STEPS        = 15
 LO_POWERS             = (-6.0, -4.5, -3.0, -1.5, 0.0)
 
 FIT_TONES             = (90e6, 110e6)
-FIT_WINDOW            = (120e-9, 220e-9)
+FIT_WINDOW            = (20e-9, 120e-9)
 FIT_EMPTY             = (1.88e9, 1.90e9, 1.92e9)
 
 MODEL_TONES           = IF_TONES
@@ -43,7 +43,9 @@ STIFF_DRIVER          = ("* Stiff EN driver, with the same capacitor start\n"
                          "tran 2p 30n 0 5p\n"
                          "wrdata tran_stiff.txt v(rf) i(vsup)\n"
                          "wrdata vce_stiff.txt $vce_vectors\n")
-WORKERS               = 3
+# Two runs at a time: the compression sweep is the longest run, and the rest
+# fit beside it, while the sign-off runs the three corners side by side
+WORKERS               = 2
 
 TOP_INCLUDE           = ".include $ROOT/cells/frieze_upmix.sp"
 CELL_INCLUDE          = re.compile(r"^\.include \$ROOT/cells/(\w+)\.sp\s*$", re.M)

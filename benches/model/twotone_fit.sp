@@ -23,8 +23,10 @@ lvlo  veelo 0   0.1n
 * The upper tone starts in antiphase, so the offsets that the two tones leave
 * on the 100 ns board coupling nearly cancel. A lone offset decays through the
 * window and spreads the LO into the product bins at about -82 dBm.
-* The window starts at 120 ns, after the bias lines have settled, so that a
-* core whose LO leakage is large still leaves its products above the floor.
+* The window runs from 20 ns to 120 ns. The coupling capacitors start at their
+* steady state, and against the window from 120 ns to 220 ns it moves the
+* products by 0.06 dB at most and leaves the floor 36 dB under them at every
+* corner (design note on the two-tone window).
 .param pif = -20
 .param aif = {sqrt(8*100*1e-3*10**(pif/10))/2}
 vifp1 sifp mifp dc 0 ac 1 sin(0 {aif}  90e6)
@@ -75,7 +77,7 @@ let icm = aif * (imag(hm[0]) - imag(hm[2]))
 alterparam icp = $&icp
 alterparam icm = $&icm
 reset
-tran 4p 220n 0 4p
+tran 4p 120n 0 4p
 wrdata twotone_fit.txt v(rf) v(sifp)
 .endc
 .end

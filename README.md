@@ -141,11 +141,13 @@ Closed-loop peaking and step overshoot are printed as cross-checks.
 
 The specification's two tones at 99 and 101 MHz need a 1 us coherent window,
 which takes 12 to 32 minutes a corner on the extracted leaves. The sign-off
-row oip3_transistors therefore uses tones at 95 and 105 MHz, whose products
-all lie on a 5 MHz grid, over a 200 ns window. `make twotone` runs both at
-the three corners outside CI, and the design note on the two-tone window
-records them side by side. Both benches refuse a product within 10 dB of the
-numerical floor of their window.
+row oip3_transistors therefore reads the model bench's own transistor
+two-tone, with tones at 90 and 110 MHz whose products all lie on a 10 MHz
+grid, over a 100 ns window; it reads 0.07 to 0.09 dB under the 1 us run.
+`make twotone` runs the 1 us bench and a 200 ns one at 95 and 105 MHz at the
+three corners outside CI, and the design note on the two-tone window
+records them side by side with the CI row's figure. Every two-tone bench
+refuses a product within 10 dB of the numerical floor of its window.
 
 ### 3.2 Mismatch
 
@@ -268,7 +270,7 @@ uses them, so the sign-off does not run them) at its three corners:
 
 Records outside CI, each at the three corners: `make twotone` (the
 specification's two tones at 99 and 101 MHz over 1 us on the transistors,
-beside the sign-off's 200 ns run, design note on the two-tone window), `make
+beside a 200 ns run at 95 and 105 MHz, design note on the two-tone window), `make
 lodrive` (tran's figures at LO powers from -9 to +6 dBm and LO frequencies
 from 1.7 to 1.9 GHz, the datasheet's LO drive table and plot), `make
 mismatch` (200 samples at tt), `make crossings` (each bench at the crossings

@@ -34,8 +34,11 @@ little.
 - The transistor two-tone run of the fit read its window from 20 ns. Under
   a large LO leakage the LO skirt of the settling bias reached the product
   bins (a floor of -63.9 dBm against products at -55 dBm), and the bench
-  stopped. The window now starts at 120 ns, which costs no time because the
-  compression sweep runs longer in parallel.
+  stopped. The window then started at 120 ns, which cost no time because the
+  compression sweep ran longer in parallel. Since the fault aims at bench
+  compress (below) the model bench no longer runs on the faulted core, and
+  the window is back at 20 ns to 120 ns on the nominal core (design note on
+  the two-tone window).
 - The LO fit refused any slope on the edge of its range. The edges are the
   linear multiplier and the hard switch, both members of the tanh family,
   so the fit now fails only when the gains stray more than 0.5 dB rms from

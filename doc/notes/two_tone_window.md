@@ -36,3 +36,27 @@ Run: make twotone of 2026-12-24 (signoff sim at tt, ss_cold and ff_hot), three l
 | ss_cold | 10.27 | 10.28 | -0.01 |
 | ff_hot | 10.62 | 10.65 | -0.03 |
 <!-- end of generated table twotone -->
+
+## The row moves to the model fit's two-tone
+On a clean-clone run of 2026-12-25 (commit 8322543, 8 cores of an AMD EPYC
+of family 23) .ci/run took 2841 s and 256 CPU-minutes. Bench twotone (14.5
+CPU-minutes at the three corners) then simulated the same part, drive and
+window length as the model bench's own transistor two-tone, which fits c3
+at every corner with tones at 90 and 110 MHz (every product on a 10 MHz
+grid, so a 100 ns window is coherent). Row oip3_transistors now reads that
+run's figure, tr_oip3_20mhz_dbm, and bench twotone runs only in `make
+twotone`.
+
+The fit's window moved from 120-220 ns to 20-120 ns, so the fit's run takes
+120 ns in place of 220 ns. Its products moved by 0.06 dB at most and its
+floor stayed 36 dB under them. Read again from the twotone_fit records of
+that run (three leaves extracted):
+
+| Corner | 90 and 110 MHz, 120-220 ns (dBm) | 90 and 110 MHz, 20-120 ns (dBm) | Floor at 20-120 ns (dBm) | 99 and 101 MHz over 1 us, record above (dBm) |
+|---|---|---|---|---|
+| tt | 10.687 | 10.666 | -112.8 | 10.74 |
+| ss_cold | 10.230 | 10.211 | -116.3 | 10.28 |
+| ff_hot | 10.579 | 10.561 | -114.5 | 10.65 |
+
+The 20 MHz tone spacing reads 0.07 to 0.09 dB under the specification's
+2 MHz spacing at every corner, so the row is judged on the lower figure.

@@ -1,0 +1,62 @@
+# Sign-off time on a slower machine
+
+## Failure
+The tree whose clean-clone .ci/run took 1346 s of wall time and 115
+CPU-minutes on 8 cores (commit e444071) took 2841 s and 256 CPU-minutes
+(15275 s user and 99 s system) on a clean clone of commit 8322543 on
+2026-12-25, on 8 cores of an AMD EPYC of family 23 (the two commits differ
+in docs and in how one bench prints). The same decks simply ran slower, and
+both targets (30 minutes and 150 CPU-minutes) were missed. On 2 cores that
+run would take over two hours, past CI's 120-minute cut.
+
+## Where the time went
+A clean-clone run of the first fixes (commit 5ea740d, same machine) was
+timed with every ngspice process wrapped in /usr/bin/time (a wrapper on
+PATH for that run only, not part of the project). It took 1814 s and 175
+CPU-minutes, of which ngspice took 161:
+
+| Runs | CPU-minutes |
+|---|---|
+| tran, 3 corners and 20 mismatch samples, two EN drivers each | 29.4 |
+| model bench: compression sweep on the transistors | 21.3 |
+| compress | 21.1 |
+| model bench: transistor two-tone for the fit, 220 ns | 17.8 |
+| compress under the planted Gm degeneration fault | 16.1 |
+| twotone, 220 ns | 14.5 |
+| enable | 9.7 |
+| model bench: s22, four LO powers and the model's own runs | 12.1 |
+| make typical (tran, s22, stab, enable at tt) | 5.7 |
+| stab, s22, top_gain, the core's tran, the balun fault's tran, the rest | 13.4 |
+
+Processes ran up to 14 at a time on the 8 cores, because `make check` runs
+the five configurations side by side and the model bench ran three decks
+of its own at each corner. The same compression sweep took 7.0
+CPU-minutes a corner then and 5.4 under the fault, when three decks ran
+alone.
+
+## Fixes
+None changes a circuit, a row's limit or a gate.
+
+- enable: the base-resistance loop ran two tf analyses, each with its own
+  operating point of four boards, for each of 71 units. Units that share a
+  base net (14 nets) are now solved once; the 142 printed values are the
+  same to the last digit at tt. The enable run at tt fell from about 330 s
+  to 146 s.
+- stab: the step transient had a 20 ps print step, which also capped the
+  time step over 80 ns of six boards with no LO running. At 0.1 ns it reads
+  the step margins within 0.03 degrees at tt in 49 s in place of 228 s.
+- compress and the model bench's compression sweep read 10 to 20 ns, each
+  step after the first running 20 ns (design note on the compression
+  window).
+- The model bench's runs at four LO powers ran tran's deck whole, the stiff
+  EN driver's second transient included, which the fit never reads; it is
+  cut from those runs.
+- Row oip3_transistors reads the model fit's transistor two-tone (tones at
+  90 and 110 MHz over 100 ns), and that run's window moved to 20-120 ns, so
+  bench twotone no longer runs in CI (design note on the two-tone window).
+- The model bench runs two decks at a time in place of three.
+
+## Tried and kept out
+The planted Gm degeneration fault was run through tran at tt on a patched
+copy to see whether row power (100 mW at tt) would catch it more cheaply:
+it draws 78.7 mW, so the fault stays on the compression sweep.

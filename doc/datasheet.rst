@@ -153,7 +153,7 @@ highest supply).
 
 .. Generated from the run below. Do not edit by hand.
 
-Run: make check in the clean-clone .ci/run of 2026-12-24 (commit 849662f, 1598 s of wall time and 136 CPU-minutes on 8 cores), three leaves extracted, bench enable at ff_hot. Written by ``python3 -m upmix.tables``.
+Run: make check in the clean-clone .ci/run of 2026-12-25 (commit da4bd75, 1498 s of wall time and 147 CPU-minutes on 8 cores), three leaves extracted, bench enable at ff_hot. Written by ``python3 -m upmix.tables``.
 
 .. list-table::
    :header-rows: 1
@@ -244,7 +244,7 @@ ratio of every recorded strap and via array.
 
 .. Generated from the run below. Do not edit by hand.
 
-Run: make check in the clean-clone .ci/run of 2026-12-24 (commit 849662f, 1598 s of wall time and 136 CPU-minutes on 8 cores), make rules, 333 straps and via arrays. Written by ``python3 -m upmix.tables``.
+Run: make check in the clean-clone .ci/run of 2026-12-25 (commit da4bd75, 1498 s of wall time and 147 CPU-minutes on 8 cores), make rules, 333 straps and via arrays. Written by ``python3 -m upmix.tables``.
 
 .. list-table::
    :header-rows: 1
@@ -279,7 +279,7 @@ its limit and stands in the project's pending list.
 
 .. Generated from the run below. Do not edit by hand.
 
-Run: make check in the clean-clone .ci/run of 2026-12-24 (commit 849662f, 1598 s of wall time and 136 CPU-minutes on 8 cores). Written by ``python3 -m upmix.tables``.
+Run: make check in the clean-clone .ci/run of 2026-12-25 (commit da4bd75, 1498 s of wall time and 147 CPU-minutes on 8 cores). Written by ``python3 -m upmix.tables``.
 
 .. list-table::
    :header-rows: 1
@@ -357,16 +357,16 @@ Run: make check in the clean-clone .ci/run of 2026-12-24 (commit 849662f, 1598 s
    * - op1db
      - output 1 dB compression point, on the model
      - at least -4 dBm
-     - -1.65
-     - -2.23
-     - -1.37
+     - -1.66
+     - -2.25
+     - -1.38
      - model fitted in the same run, model
    * - model_cg
      - model conversion gain against the transistors, absolute difference
      - at most 0.5 dB
      - 0.033
-     - 0.032
-     - 0.025
+     - 0.033
+     - 0.026
      - model fitted in the same run, model
    * - oip3_stretch
      - output IP3 stretch goal, on the model
@@ -420,23 +420,23 @@ Run: make check in the clean-clone .ci/run of 2026-12-24 (commit 849662f, 1598 s
    * - op1db_transistors
      - output 1 dB compression on transistors, 1.5 dB above the model row
      - at least -2.5 dBm
-     - -1.44
-     - -2.10
-     - -1.14
+     - -1.45
+     - -2.12
+     - -1.15
      - three leaves extracted, compress
    * - oip3_transistors
-     - output IP3 on transistors, tones at 95 and 105 MHz over 200 ns
+     - output IP3 on transistors, tones at 90 and 110 MHz over 100 ns, the model fit's run
      - at least 10 dBm
      - 10.7
-     - 10.3
+     - 10.2
      - 10.6
-     - three leaves extracted, twotone
+     - three leaves extracted, model
    * - compression_vce
      - largest Vce of any HBT with the output at -4 dBm
      - at most 1.5 V
      - 1.44
      - 1.45
-     - 1.44
+     - 1.43
      - three leaves extracted, compress
    * - compression_vce_floor
      - smallest Vce of any quad or Gm unit with the output at -4 dBm
@@ -616,7 +616,7 @@ disabled_current and enable_settling are in the table of section 4.
 
 .. Generated from the run below. Do not edit by hand.
 
-Run: make check in the clean-clone .ci/run of 2026-12-24 (commit 849662f, 1598 s of wall time and 136 CPU-minutes on 8 cores), three leaves extracted, bench enable. Written by ``python3 -m upmix.tables``.
+Run: make check in the clean-clone .ci/run of 2026-12-25 (commit da4bd75, 1498 s of wall time and 147 CPU-minutes on 8 cores), three leaves extracted, bench enable. Written by ``python3 -m upmix.tables``.
 
 .. list-table::
    :header-rows: 1
@@ -796,7 +796,7 @@ section 4.
 
 .. Generated from the run below. Do not edit by hand.
 
-Run: make check in the clean-clone .ci/run of 2026-12-24 (commit 849662f, 1598 s of wall time and 136 CPU-minutes on 8 cores), three leaves extracted and the model, bench model. Written by ``python3 -m upmix.tables``.
+Run: make check in the clean-clone .ci/run of 2026-12-25 (commit da4bd75, 1498 s of wall time and 147 CPU-minutes on 8 cores), three leaves extracted and the model, bench model. Written by ``python3 -m upmix.tables``.
 
 .. list-table::
    :header-rows: 1
@@ -863,14 +863,14 @@ Run: make check in the clean-clone .ci/run of 2026-12-24 (commit 849662f, 1598 s
      - 1.08
    * - Output 1 dB compression, transistors
      - dBm
-     - -1.44
-     - -2.10
-     - -1.14
+     - -1.45
+     - -2.12
+     - -1.15
    * - Output 1 dB compression, model
      - dBm
-     - -1.65
-     - -2.23
-     - -1.37
+     - -1.66
+     - -2.25
+     - -1.38
    * - OIP3, transistors, tones at 90 and 110 MHz over 100 ns
      - dBm
      - 10.7

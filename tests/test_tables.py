@@ -46,6 +46,13 @@ figure = "enable.vce_low_max_v"
 max = 1.5
 unit = "V"
 about = "largest Vce with EN low"
+
+[[spec]]
+name = "oip3_transistors"
+figure = "model.tr_oip3_20mhz_dbm"
+min = 10
+unit = "dBm"
+about = "output IP3 on transistors"
 """
 
 LEAF = """[[spec]]
@@ -105,7 +112,8 @@ def small_run(root, samples=(-40.0, -30.0), oip3=10.7):
     for index, corner in enumerate(tables.CORNERS):
         lines += [f"cg,{corner},{1.5 + index},dB,configured",
                   f"oip3,{corner},{oip3},dBm,configured",
-                  f"off_vce_low,{corner},2.6,V,configured"]
+                  f"off_vce_low,{corner},2.6,V,configured",
+                  f"oip3_transistors,{corner},10.5,dBm,configured"]
     lines += [f"lo_leak_mismatch,tt sample {k + 1},{value},dBm,configured"
               for k, value in enumerate(samples)]
     write(runs / "frieze_upmix" / "spec" / "values.csv", "\n".join(lines) + "\n")
@@ -161,6 +169,7 @@ def test_rows_read_from_the_run(tmp_path):
     assert row_cells(readme, "cg")[3:6] == ["1.50", "2.50", "3.50"]
     assert row_cells(readme, "cg")[2] == "at least -3 dB"
     assert row_cells(readme, "oip3")[6] == "model fitted in the same run, model"
+    assert row_cells(readme, "oip3_transistors")[6] == "three leaves extracted, model"
     assert row_cells(readme, "cg_top")[6] == "whole part extracted, gain"
     assert row_cells(readme, "off_vce_low")[3] == "2.60 (unmet)"
 

@@ -115,7 +115,10 @@ def rows_table(runs, configs):
                     continue
                 value = row_value(values, row, corner)
                 cells.append(number(value) + ("" if met(row, value) else " (unmet)"))
-            where = MODEL_VIEW if row["figure"].startswith("model.") else view
+            # The model bench prints its transistor runs' figures as tr_*
+            figure = row["figure"]
+            on_model = figure.startswith("model.") and not figure.startswith("model.tr_")
+            where = MODEL_VIEW if on_model else view
             bench = row["figure"].split(".")[0]
             samples = f", worst of {row['samples']} mismatch samples" if row.get("samples") else ""
             lines.append([row["name"], row["about"] + samples, limit_text(row), *cells,

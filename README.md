@@ -91,7 +91,7 @@ unmet misses its limit and stands in `signoff/pending`.
 
 <!-- generated table rows -->
 <!-- Generated from the run below. Do not edit by hand. -->
-Run: make check in the clean-clone .ci/run of 2026-12-24 (commit 849662f, 1598 s of wall time and 136 CPU-minutes on 8 cores). Written by `python3 -m upmix.tables`.
+Run: make check in the clean-clone .ci/run of 2026-12-25 (commit da4bd75, 1498 s of wall time and 147 CPU-minutes on 8 cores). Written by `python3 -m upmix.tables`.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | View, bench |
 |---|---|---|---|---|---|---|
@@ -104,8 +104,8 @@ Run: make check in the clean-clone .ci/run of 2026-12-24 (commit 849662f, 1598 s
 | power | mean power drawn from the supply, enable and reference pins | at most 100 mW | 66.7 |  |  | three leaves extracted, tran |
 | bias_pm | phase margin of the beta-helper loop in the bias mirror bank | at least 45 deg | 71.7 | 72.7 | 70.5 | three leaves extracted, stab |
 | oip3 | output IP3, IF tones at 99 and 101 MHz, on the model | at least 6 dBm | 10.7 | 10.3 | 10.6 | model fitted in the same run, model |
-| op1db | output 1 dB compression point, on the model | at least -4 dBm | -1.65 | -2.23 | -1.37 | model fitted in the same run, model |
-| model_cg | model conversion gain against the transistors, absolute difference | at most 0.5 dB | 0.033 | 0.032 | 0.025 | model fitted in the same run, model |
+| op1db | output 1 dB compression point, on the model | at least -4 dBm | -1.66 | -2.25 | -1.38 | model fitted in the same run, model |
+| model_cg | model conversion gain against the transistors, absolute difference | at most 0.5 dB | 0.033 | 0.033 | 0.026 | model fitted in the same run, model |
 | oip3_stretch | output IP3 stretch goal, on the model | at least 10 dBm, stretch | 10.7 | 10.3 | 10.6 | model fitted in the same run, model |
 | lo_leak_stretch | LO leakage stretch goal | at most -35 dBm, stretch | -49.7 | -46.8 | -52.5 | three leaves extracted, tran |
 | disabled_current | VCC pin current with EN low or open, the worse | at most 10 uA | 0.018 | 0.015 | 0.02 | three leaves extracted, enable |
@@ -113,9 +113,9 @@ Run: make check in the clean-clone .ci/run of 2026-12-24 (commit 849662f, 1598 s
 | off_vce_low | largest Vce of any HBT with EN low | at most 1.5 V | 2.50 (unmet) | 2.38 (unmet) | 2.63 (unmet) | three leaves extracted, enable |
 | off_vce_open | largest Vce of any HBT with EN open | at most 1.5 V | 2.50 (unmet) | 2.38 (unmet) | 2.63 (unmet) | three leaves extracted, enable |
 | turn_on_vce | largest Vce of any HBT after EN rises, from a 20 ohm and a stiff driver | at most 1.5 V | 2.53 (unmet) | 2.41 (unmet) | 2.65 (unmet) | three leaves extracted, enable |
-| op1db_transistors | output 1 dB compression on transistors, 1.5 dB above the model row | at least -2.5 dBm | -1.44 | -2.10 | -1.14 | three leaves extracted, compress |
-| oip3_transistors | output IP3 on transistors, tones at 95 and 105 MHz over 200 ns | at least 10 dBm | 10.7 | 10.3 | 10.6 | three leaves extracted, twotone |
-| compression_vce | largest Vce of any HBT with the output at -4 dBm | at most 1.5 V | 1.44 | 1.45 | 1.44 | three leaves extracted, compress |
+| op1db_transistors | output 1 dB compression on transistors, 1.5 dB above the model row | at least -2.5 dBm | -1.45 | -2.12 | -1.15 | three leaves extracted, compress |
+| oip3_transistors | output IP3 on transistors, tones at 90 and 110 MHz over 100 ns, the model fit's run | at least 10 dBm | 10.7 | 10.2 | 10.6 | three leaves extracted, model |
+| compression_vce | largest Vce of any HBT with the output at -4 dBm | at most 1.5 V | 1.44 | 1.45 | 1.43 | three leaves extracted, compress |
 | compression_vce_floor | smallest Vce of any quad or Gm unit with the output at -4 dBm | at least 0.3 V | 0.38 | 0.39 | 0.37 | three leaves extracted, compress |
 | em_ratio | largest resistor current over the kit's current-density limit, EN driven stiffly | at most 0.8 | 0.61 | 0.58 | 0.74 | three leaves extracted, em |
 | cg_top | conversion gain at 1.9 GHz with the whole part extracted, every corner | at least -3 dB | 1.63 | 2.15 | 1.03 | whole part extracted, top_gain |
@@ -166,7 +166,7 @@ sums them by block at ff_hot (2.625 V).
 
 <!-- generated table disabled -->
 <!-- Generated from the run below. Do not edit by hand. -->
-Run: make check in the clean-clone .ci/run of 2026-12-24 (commit 849662f, 1598 s of wall time and 136 CPU-minutes on 8 cores), three leaves extracted, bench enable at ff_hot. Written by `python3 -m upmix.tables`.
+Run: make check in the clean-clone .ci/run of 2026-12-25 (commit da4bd75, 1498 s of wall time and 147 CPU-minutes on 8 cores), three leaves extracted, bench enable at ff_hot. Written by `python3 -m upmix.tables`.
 
 | Block | Units | EN low (V) | EN open (V) | After EN rises (V) | Units over 1.5 V, EN low or open | Longest above 1.5 V after EN rises (ns) |
 |---|---|---|---|---|---|---|

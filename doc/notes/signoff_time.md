@@ -60,3 +60,14 @@ None changes a circuit, a row's limit or a gate.
 The planted Gm degeneration fault was run through tran at tt on a patched
 copy to see whether row power (100 mW at tt) would catch it more cheaply:
 it draws 78.7 mW, so the fault stays on the compression sweep.
+
+## Record
+The clean-clone .ci/run of commit da4bd75 on 2026-12-25, on the same
+machine, with the same wrapper: exit 0, 1498 s of wall time and 147
+CPU-minutes (8720 s user and 74 s system), of which ngspice took 135. Every
+configuration gave its verdict as before (bias, core, lo_buffer and top
+SIGNOFF PASS; frieze_upmix SIGNOFF OPEN on the three disabled-state rows
+that signoff/pending lists), both planted circuit faults were caught at
+every corner, and pytest passed. The largest loads left are tran (28.0
+CPU-minutes), the model bench's compression sweep (22.3), compress (20.9)
+and compress under the Gm degeneration fault (16.2).

@@ -109,7 +109,7 @@ let ti_term_re = real(ti_term)
 let ti_term_im = imag(ti_term)
 wrdata stab_loop.txt tv_open_re tv_open_im tv_term_re tv_term_im ti_open_re ti_open_im ti_term_re ti_term_im
 * The step's overshoot: no LO runs here, and a 0.1 ns step reads the step
-* margins within 0.03 degrees of a 20 ps step at tt in a quarter of the time
+* margins within 0.03 degrees of a 20 ps step at tt in a fifth of the time
 tran 0.1n 80n
 let open_vb = v(xopen.xpart.xdut.vb)
 let term_vb = v(xterm.xpart.xdut.vb)

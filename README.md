@@ -143,7 +143,9 @@ The specification's two tones at 99 and 101 MHz need a 1 us coherent window,
 which takes 12 to 32 minutes a corner on the extracted leaves. The sign-off
 row oip3_transistors therefore reads the model bench's own transistor
 two-tone, with tones at 90 and 110 MHz whose products all lie on a 10 MHz
-grid, over a 100 ns window; it reads 0.07 to 0.09 dB under the 1 us run.
+grid, over a 100 ns window. In the run that the results table names it
+reads 0.07 to 0.09 dB under the 1 us record of `make twotone` of
+2026-12-24, both on the transistors with the three leaves extracted.
 `make twotone` runs the 1 us bench and a 200 ns one at 95 and 105 MHz at the
 three corners outside CI, and the design note on the two-tone window
 records them side by side with the CI row's figure. Every two-tone bench

@@ -13,7 +13,7 @@ BENCHES := tran s22 stab enable
 CROSSINGS := ss_cold_high ff_hot_low res_slow_hbt_fast res_fast_hbt_slow
 
 .PHONY: FORCE all characterise layout pictures model extract probes rules typical em test signoff \
-        check configs crossings mismatch absmax longrun twotone lodrive datasheet tables
+        check configs crossings mismatch iq-mismatch iq-stiff absmax longrun twotone lodrive datasheet tables
 
 # ============================================================================
 # Generated views
@@ -46,7 +46,8 @@ pictures: layout
 	$(PYTHON) layout/frieze_upmix.py --out build/gds/frieze_upmix.gds --lef build/lef/frieze_upmix.lef \
 	  --png doc/frieze_upmix_layout.png
 
-# The probes name the nets of the extracted leaves, which the sign-off simulates
+# The mixer's probes name the nets of the extracted leaves, which the sign-off
+# simulates; the quadrature pair's name its schematic
 extract: layout
 	@for cell in $(LEAVES); do \
 	  $(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; \
@@ -57,6 +58,9 @@ probes: extract
 	  $(foreach cell,$(LEAVES),--replace build/extracted/$(cell).spice) \
 	  --out benches/vce_probes.inc --enable benches/enable_probes.inc \
 	  --nodeset benches/thermal_nodeset.inc
+	$(PYTHON) -m upmix.netlist probes --top frieze_iq --instance xdut --cells cells \
+	  --out benches/iq/vce_probes.inc --enable benches/iq/enable_probes.inc \
+	  --nodeset benches/iq/thermal_nodeset.inc
 
 # ============================================================================
 # Runs
@@ -135,9 +139,13 @@ build/check_rules.log: FORCE
 	@mkdir -p build
 	@{ $(RULES) ; } > $@ 2>&1
 
+# The quadrature pair's run is shorter than the mixer's, so it takes three
+# cores and leaves the rest to the mixer, which sets the wall time
+CORES_frieze_iq := 3
+
 build/check_%.log: FORCE
 	@mkdir -p build
-	$(SIGNOFF) run signoff/$*.toml > $@ 2>&1
+	$(SIGNOFF) run signoff/$*.toml $(if $(CORES_$*),-j $(CORES_$*)) > $@ 2>&1
 
 FORCE:
 
@@ -160,6 +168,25 @@ mismatch: probes model
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/frieze_upmix.toml tran --corner tt --samples 200 --out build/mismatch > build/mismatch.txt
 	$(PYTHON) -m upmix.mismatch build/mismatch/spec/tran --samples 200
+
+# Sideband suppression and LO leakage of the quadrature pair over 200
+# mismatch samples at tt
+iq-mismatch: probes
+	@mkdir -p build
+	$(SIGNOFF) sim signoff/frieze_iq.toml ssbmc --corner tt --samples 200 --out build/iq_mismatch \
+	  > build/iq_mismatch.txt
+	$(PYTHON) -m upmix.mismatch build/iq_mismatch/spec/ssbmc --samples 200 --figure ssb_dbc \
+	  --limit 30 --lower
+	$(PYTHON) -m upmix.mismatch build/iq_mismatch/spec/ssbmc --samples 200 --figure lo_leak_dbm \
+	  --limit -25
+
+# The quadrature pair's benches that CI runs with the 20 ohm EN driver alone,
+# rerun with a stiff one at every corner
+iq-stiff: probes
+	@mkdir -p build
+	$(SIGNOFF) sim signoff/frieze_iq.toml compress lopower --corner tt,ss_cold,ff_hot --samples 0 \
+	  --at ren=1e-3 --out build/iq_stiff > build/iq_stiff.txt; status=$$?; \
+	grep '^row' build/iq_stiff.txt; exit $$status
 
 # tran's figures 300 ns after its window, at every corner and for the 20
 # mismatch samples of tt

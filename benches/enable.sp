@@ -53,86 +53,7 @@ option noinit
 tran 100p 1500n 0 1n
 wrdata enable.txt i(vsupl) i(vsupo) i(vsupr) v(xrise.xdut.vb) v(xrise.xdut.vlo) v(xrise.xdut.vce) v(xrise.xdut.vlob) v(xrise.xdut.vef)
 wrdata enable_stiff.txt i(vsups) i(vends) v(xstiff.xdut.vb) v(xstiff.xdut.vlo) v(xstiff.xdut.vce) v(xstiff.xdut.vlob) v(xstiff.xdut.vef)
-
-* Largest Vce of every unit: EN low and open over the run, EN rising after
-* 50 ns from either driver, and the time it spends above 1.5 V after EN rises
-let rising = time ge 50e-9
-let low_max = 0
-let open_max = 0
-let rise_max = 0
-set low_unit = none
-set open_unit = none
-set rise_unit = none
-let role = 0
-foreach item $vce_triples
-  if role = 0
-    set unit = $item
-  end
-  if role = 1
-    set collector = $item
-  end
-  if role = 2
-    let vce = vecmax(v(xlow.$collector) - v(xlow.$item))
-    echo "vce_low_$unit = $&vce"
-    if vce > low_max
-      let low_max = vce
-      set low_unit = $unit
-    end
-    let vce = vecmax(v(xopen.$collector) - v(xopen.$item))
-    echo "vce_open_$unit = $&vce"
-    if vce > open_max
-      let open_max = vce
-      set open_unit = $unit
-    end
-    let trace = v(xrise.$collector) - v(xrise.$item)
-    let stiff = v(xstiff.$collector) - v(xstiff.$item)
-    let vce = vecmax(trace * rising - 10 * (1 - rising))
-    let vces = vecmax(stiff * rising - 10 * (1 - rising))
-    let vce = max(vce, vces)
-    echo "vce_rise_$unit = $&vce"
-    if vce > rise_max
-      let rise_max = vce
-      set rise_unit = $unit
-    end
-    let over = integ((trace gt 1.5) * rising) * 1e9
-    let overs = integ((stiff gt 1.5) * rising) * 1e9
-    let last = length(over) - 1
-    let above = max(over[last], overs[last])
-    echo "above_1v5_ns_$unit = $&above"
-    let role = -1
-  end
-  let role = role + 1
-end
-echo "vce_low_max_v = $&low_max"
-echo "vce_open_max_v = $&open_max"
-echo "vce_rise_max_v = $&rise_max"
-echo "largest Vce with EN low in $low_unit, with EN open in $open_unit, after EN rises in $rise_unit"
-
-* Base resistance to AC ground of every unit, EN low and open, solved once
-* a base net: the first unit of each net carries a 1
-op
-let role = 0
-foreach item $base_triples
-  if role = 0
-    set unit = $item
-  end
-  if role = 1
-    set base = $item
-  end
-  if role = 2
-    if $item > 0
-      tf v(xlow.$base) vsupl
-      let resistance = "output_impedance_at_V(xlow.$base)"
-      set rb_low = $&resistance
-      tf v(xopen.$base) vsupo
-      let resistance = "output_impedance_at_V(xopen.$base)"
-      set rb_open = $&resistance
-    end
-    echo "rb_low_$unit = $rb_low"
-    echo "rb_open_$unit = $rb_open"
-    let role = -1
-  end
-  let role = role + 1
-end
 .endc
+.include $ROOT/benches/enable_vce.inc
+.include $ROOT/benches/enable_rb.inc
 .end

@@ -199,8 +199,8 @@ plan's review, in the same form.
 The landed tree with the drawn core and the fitted model was reviewed once
 more, as netlists, layout and waveforms, and with runs on copies of its
 sign-off decks. The table below gives each case in the same form, numbered
-as in that review, whose finding 21 belongs to the quadrature mode and is
-not yet built. Each result comes from the run that the README's results
+as in that review, whose finding 21 belongs to the quadrature mode (section
+6). Each result comes from the run that the README's results
 table names, with the three leaves extracted.
 
 .. list-table::
@@ -385,8 +385,10 @@ names, unless the row names a record.
 ==================================
 
 The same review worked five cases of the quadrature pair that the
-specification names as later work. The pair is not built, so none of these
-is covered yet; signoff/pending lists it as row frieze_iq, which CI prints.
+specification names as later work. The pair is now built as frieze_iq, on
+its schematic, with rows of the project's own in signoff/frieze_iq.toml
+(README section 4); the table names the row that covers each finding. Its
+figures are in the README's results table of the pair, which names its run.
 
 .. list-table::
    :header-rows: 1
@@ -402,36 +404,44 @@ is covered yet; signoff/pending lists it as row frieze_iq, which CI prints.
        only partly switched.
      - medium
      - The quadrature mode's LO paths limit.
-     - Open: frieze_iq is not built. For the single mixer, bench lodrive
-       (datasheet section 4.2) gives -0.24 dB to +2.54 dB at tt over that
-       range, with every tran row held from -6 dBm to +6 dBm.
+     - Rows ssb_suppression_lo_power (at least 30 dBc at LO -6 and 0 dBm)
+       and vce_lo_power on bench lopower, every corner. For the single
+       mixer, bench lodrive (datasheet section 4.2) gives -0.24 dB to
+       +2.54 dB at tt over that range, with every tran row held from
+       -6 dBm to +6 dBm.
    * - 24
      - Each RC-CR output carries about 28 mV at -3 dBm of LO, and a copy of
        the LO buffer in each path gives too little swing at the quad for
        the sideband suppression rows.
      - high
-     - A linear pre-gain of about 16 dB, then a limiting differential pair,
-       in each LO path.
-     - Open: frieze_iq is not built.
+     - A linear pre-gain, then a limiting differential pair, in each LO
+       path (17 dB, design note on the pair's LO paths).
+     - Rows ssb_suppression (LO at 1.7, 1.8 and 1.9 GHz, both EN drivers),
+       ssb_suppression_lo_power and cg, every corner, and
+       ssb_suppression_mismatch over 20 samples at tt.
    * - 25
      - A limiting single-ended stage cuts off at 1.75 V to 1.85 V of Vce and
        draws LO current from VCC, which reaches the RF load past the
        balun's null.
      - high
-     - Limit in a differential pair with one input AC-grounded, bases
-       referenced to VCC, local decoupling.
-     - Open: frieze_iq is not built.
+     - Limit in a differential pair with one input AC-grounded at VLQ, a
+       level built like VEF under VCC, on a constant tail; each path's
+       feeds decoupled locally.
+     - Rows vce, vce_lo_power and lo_leak (at most -35 dBm) of frieze_iq,
+       every corner, with the package in the bench; lo_leak_mismatch over
+       20 samples at tt.
    * - 26
      - A second Gm pair and a second buffer of today's kind leave no power
        for limiting under the 100 mW row.
      - medium
-     - Each LO path, whole, fits in the LO buffer's 4.7 mA.
-     - Open: frieze_iq is not built.
+     - Each LO path, whole, fits in the LO buffer's 4.7 mA (4.22 mA at tt
+       on the schematic).
+     - Row power of frieze_iq at tt with the stiff EN driver.
    * - 27
      - Four IF coupling capacitors double the charge that VB must deliver
        after EN rises.
      - medium
-     - The EN follower of finding 23 (landed in the bias bank).
-     - Open: frieze_iq's enable bench is not built. The single mixer's
-       row enable_settling holds with its two 1 nF capacitors (688 ns at
-       ss_cold, README results table).
+     - The EN follower of finding 23, and in bias_iq a second helper on a
+       follower of its own (design note on the pair's enable settling).
+     - Row enable_settling of frieze_iq (four 1 nF capacitors, both EN
+       drivers), every corner.

@@ -42,6 +42,16 @@ def test_worst_count_and_spread(tmp_path, values, worst_sample):
     assert result["sigma"] == pytest.approx(10.9465, abs=1e-4)
 
 
+@pytest.mark.parametrize("values, worst_sample", [(LEAKS, 3), (LEAKS[::-1], 4)])
+def test_lower_is_worse(tmp_path, values, worst_sample):
+    # Read as a suppression with a 30 minimum: -52 is the worst, all six under
+    result = mismatch.record(write_samples(tmp_path / "tran", values), limit=-30.0, lower=True)
+    assert result["worst"] == -52.0
+    assert result["sample"] == worst_sample
+    assert result["above"] == 3
+    assert result["spread"] == pytest.approx(28.25)
+
+
 def test_nominal_run_is_not_a_sample(tmp_path):
     result = mismatch.record(write_samples(tmp_path / "tran", [-40.0, -30.0]))
     assert result["worst"] == -30.0

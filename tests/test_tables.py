@@ -71,6 +71,26 @@ stale line
 
 <!-- generated table disabled -->
 <!-- end of generated table disabled -->
+
+<!-- generated table iq_rows -->
+<!-- end of generated table iq_rows -->
+"""
+
+IQ = """[[spec]]
+name = "ssb_suppression"
+figure = "ssb.ssb_dbc"
+min = 35
+unit = "dBc"
+about = "upper over lower sideband"
+
+[[spec]]
+name = "ssb_suppression_mismatch"
+figure = "ssbmc.ssb_dbc"
+min = 30
+unit = "dBc"
+samples = 20
+corners = ["tt"]
+about = "upper over lower sideband, every mismatch sample"
 """
 
 DATASHEET = """part
@@ -100,12 +120,13 @@ MODEL = {name: 1.0 for _, name, _ in (
     ("", "lo_ft_dbm", ""))}
 
 
-def small_run(root, samples=(-40.0, -30.0), oip3=10.7):
+def small_run(root, samples=(-40.0, -30.0), oip3=10.7, iq_samples=(41.0, 29.5)):
     configs = root / "signoff"
     write(configs / "frieze_upmix.limits.toml", LIMITS)
     write(configs / "frieze_upmix.toml", OWN)
     for config, _ in tables.CONFIGS[1:]:
         write(configs / f"{config}.toml", LEAF.format(row=f"cg_{config}"))
+    write(configs / "frieze_iq.toml", IQ)
 
     runs = root / "build" / "signoff"
     lines = ["row,where,value,unit,netlist"]
@@ -120,6 +141,11 @@ def small_run(root, samples=(-40.0, -30.0), oip3=10.7):
     for config, _ in tables.CONFIGS[1:]:
         write(runs / config / "spec" / "values.csv", "row,where,value,unit,netlist\n" + "".join(
             f"cg_{config},{corner},1.2,dB,configured\n" for corner in tables.CORNERS))
+    write(runs / "frieze_iq" / "spec" / "values.csv", "row,where,value,unit,netlist\n" + "".join(
+        f"ssb_suppression,{corner},{36.5 - 2 * index},dBc,schematic\n"
+        for index, corner in enumerate(tables.CORNERS)) + "".join(
+        f"ssb_suppression_mismatch,tt sample {k + 1},{value},dBc,schematic\n"
+        for k, value in enumerate(iq_samples)))
 
     units = {"xbias_x1": (2.63, 2.63, 2.64, 169.0), "xbias_xqh": (0.1, 0.1, 1.1, 0.0),
              "xbuf_x10": (2.6, 2.5, 2.6, 7.0), "xcore_x45": (2.4, 2.4, 2.4, 126.0)}
@@ -180,6 +206,17 @@ def test_worst_mismatch_sample_in_either_order(tmp_path, samples):
     assert generate(root) == 0
     cells = row_cells((root / "README.md").read_text(), "lo_leak_mismatch")
     assert cells[3:6] == ["-30.0", "", ""]
+
+
+@pytest.mark.parametrize("iq_samples", [(41.0, 29.5), (29.5, 41.0)])
+def test_quadrature_rows_on_the_schematic(tmp_path, iq_samples):
+    root = small_run(tmp_path, iq_samples=iq_samples)
+    assert generate(root) == 0
+    readme = (root / "README.md").read_text()
+    assert row_cells(readme, "ssb_suppression")[3:7] == [
+        "36.5", "34.5 (unmet)", "32.5 (unmet)", "schematic, ssb"]
+    assert row_cells(readme, "ssb_suppression_mismatch")[3] == "29.5 (unmet)"
+    assert readme.count("| ssb_suppression |") == 1
 
 
 def test_disabled_units_by_block(tmp_path):

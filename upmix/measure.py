@@ -111,6 +111,15 @@ def dbm(peak_volts, ohms=50.0):
     return 10 * math.log10(peak_volts ** 2 / (2 * ohms) / 1e-3)
 
 
+def sideband_suppression_db(wanted, image):
+    """Wanted sideband over the image, in dB, from their phasors."""
+    wanted = abs(complex(wanted))
+    image = abs(complex(image))
+    if not (np.isfinite(wanted) and np.isfinite(image)) or wanted <= 0 or image <= 0:
+        raise ValueError(f"sideband amplitudes {wanted} and {image} must be positive")
+    return 20 * math.log10(wanted / image)
+
+
 def available_dbm_to_emf(dbm, ohms):
     """Peak EMF of a source of ohms that delivers dbm into a matched load."""
     power = 1e-3 * 10 ** (_number("dbm", dbm) / 10)

@@ -63,7 +63,8 @@ def read_figure(folder, figure):
 # Record
 # ============================================================================
 
-def record(folder, corner=CORNER, figure=FIGURE, limit=LIMIT, samples=None):
+def record(folder, corner=CORNER, figure=FIGURE, limit=LIMIT, samples=None, lower=False):
+    """Worst sample, count past the limit and spread; lower=True when a low value is worse."""
     folders = sample_folders(Path(folder), corner)
     if samples is not None and len(folders) != samples:
         raise RecordError(f"{len(folders)} {corner} samples in {folder}, expected {samples}")
@@ -71,12 +72,13 @@ def record(folder, corner=CORNER, figure=FIGURE, limit=LIMIT, samples=None):
         raise RecordError(f"one {corner} sample in {folder} gives no spread")
     values = {number: read_figure(path, figure) for number, path in folders.items()}
 
-    worst = max(values, key=lambda number: (values[number], -number))
+    sign = -1 if lower else 1
+    worst = max(values, key=lambda number: (sign * values[number], -number))
     return {
         "samples": len(values),
         "worst":   values[worst],
         "sample":  worst,
-        "above":   sum(value > limit for value in values.values()),
+        "above":   sum(sign * value > sign * limit for value in values.values()),
         "spread":  max(values.values()) - min(values.values()),
         "sigma":   statistics.stdev(values.values()),
     }
@@ -89,9 +91,11 @@ def main(argv=None):
     parser.add_argument("--figure", default=FIGURE)
     parser.add_argument("--limit", default=LIMIT, type=float)
     parser.add_argument("--samples", type=int, help="number of samples the run must hold")
+    parser.add_argument("--lower", action="store_true",
+                        help="the figure is worse when lower, and the limit a minimum")
     args = parser.parse_args(argv)
     try:
-        result = record(args.folder, args.corner, args.figure, args.limit, args.samples)
+        result = record(args.folder, args.corner, args.figure, args.limit, args.samples, args.lower)
     except (RecordError, OSError) as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
@@ -99,7 +103,7 @@ def main(argv=None):
     rows = [
         ("samples", f"{result['samples']}"),
         ("worst", f"{result['worst']:.2f} at sample {result['sample']}"),
-        (f"above {args.limit:g}", f"{result['above']}"),
+        (f"{'under' if args.lower else 'above'} {args.limit:g}", f"{result['above']}"),
         ("spread", f"{result['spread']:.2f}"),
         ("standard deviation", f"{result['sigma']:.2f}"),
     ]

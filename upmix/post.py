@@ -168,8 +168,8 @@ def _simulated_units(folder):
     return netlist.count_hbt_units([folder / "run.sp", folder / "cells.spice"])
 
 
-def _checked_vce(record, simulated):
-    check = netlist.vce_from_wrdata(UNITS_CSV, record)
+def _checked_vce(record, simulated, units_csv=None):
+    check = netlist.vce_from_wrdata(units_csv or UNITS_CSV, record)
     if check.count != simulated:
         raise ValueError(f"Vce covers {check.count} units, the netlist has {simulated}")
     return check
@@ -181,28 +181,30 @@ def _available_dbm(time, source, window=WINDOW):
     return 10 * np.log10(emf ** 2 / (8 * 2 * R_LOAD) / 1e-3)
 
 
-def compress(folder, vdd, figures):
+def compress(folder, vdd, figures, units_csv=None, core_net=CORE_NET, core_count=36,
+             source="v(sifp)"):
+    units_csv = units_csv or UNITS_CSV
     steps = sorted(int(path.stem.split("_")[1]) for path in folder.glob("compress_[0-9]*.txt"))
     if steps != list(range(len(steps))) or len(steps) < 3:
         raise ValueError(f"compression steps {steps} are not 0 to N with N of at least 2")
 
-    core_units = {unit.unit for unit in netlist.read_units(UNITS_CSV)
-                  if CORE_NET.search(unit.collector) or CORE_NET.search(unit.emitter)}
-    if len(core_units) != 36:
-        raise ValueError(f"{len(core_units)} units on CP and CM, the core has 12 quad and 24 Gm units")
+    core_units = {unit.unit for unit in netlist.read_units(units_csv)
+                  if core_net.search(unit.collector) or core_net.search(unit.emitter)}
+    if len(core_units) != core_count:
+        raise ValueError(f"{len(core_units)} units on CP and CM, not the {core_count} quad and Gm units")
 
     simulated = _simulated_units(folder)
     drive, output, highest, lowest = [], [], [], []
     for step in steps:
-        data = read_wrdata(folder / f"compress_{step}.txt", ["v(rf)", "v(sifp)"])
+        data = read_wrdata(folder / f"compress_{step}.txt", ["v(rf)", source])
         time = data["time"]
-        drive.append(_available_dbm(time, data["v(sifp)"], COMPRESS_WINDOW))
+        drive.append(_available_dbm(time, data[source], COMPRESS_WINDOW))
         output.append(measure.dbm(abs(measure.tone(time, data["v(rf)"], F_RF, *COMPRESS_WINDOW)),
                                   R_LOAD))
 
         # Vce extremes over the window
         record = folder / f"compress_vce_{step}.txt"
-        check = _checked_vce(record, simulated)
+        check = _checked_vce(record, simulated, units_csv)
         vce_time = read_wrdata(record, [])["time"]
         inside = (vce_time >= COMPRESS_WINDOW[0]) & (vce_time <= COMPRESS_WINDOW[1])
         highest.append(max(trace[inside].max() for trace in check.traces.values()))
@@ -337,14 +339,11 @@ def losweep(folder, vdd, figures):
         figures.add(f"lo_leak_dbm_{step}", measure.dbm(abs(lo), R_LOAD))
 
 
-def stab(folder, vdd, figures):
+def stab_margin(folder, figures, suffix=""):
+    """Phase margin from the loop gain, the worse IF port case."""
     ratios = [f"{kind}_{case}_{part}" for kind in ("tv", "ti")
               for case in ("open", "term") for part in ("re", "im")]
-    loop = read_wrdata(folder / "stab_loop.txt", ratios)
-    ac = read_wrdata(folder / "stab_ac.txt", ["open_vb", "term_vb"])
-    step = read_wrdata(folder / "stab_step.txt", ["open_vb", "term_vb"])
-
-    # Margin from the loop gain, the worse port case
+    loop = read_wrdata(folder / f"stab_loop{suffix}.txt", ratios)
     margins = {}
     for case in ("open", "term"):
         tv = loop[f"tv_{case}_re"] + 1j * loop[f"tv_{case}_im"]
@@ -356,8 +355,13 @@ def stab(folder, vdd, figures):
     worst, case = measure.largest({name: -value for name, value in margins.items()})
     figures.add("pm_deg", -worst)
     figures.note(f"smaller margin with the IF port {case}")
+    return -worst
 
-    # Closed-loop peaking and step overshoot as cross-checks
+
+def stab_cross_checks(folder, figures, suffix=""):
+    """Closed-loop peaking and step overshoot, each as a phase margin."""
+    ac = read_wrdata(folder / f"stab_ac{suffix}.txt", ["open_vb", "term_vb"])
+    step = read_wrdata(folder / f"stab_step{suffix}.txt", ["open_vb", "term_vb"])
     for case in ("open", "term"):
         peak = measure.peaking_db(ac["frequency"], ac[f"{case}_vb"])
         figures.add(f"peaking_{case}_db", peak)
@@ -367,8 +371,13 @@ def stab(folder, vdd, figures):
                     measure.phase_margin_from_overshoot(max(fraction, 0.0)))
 
 
-def enable(folder, vdd, figures):
-    names = ["i(vsupl)", "i(vsupo)", "i(vsupr)"] + [f"v(xrise.xdut.{line})" for line in LINES]
+def stab(folder, vdd, figures):
+    stab_margin(folder, figures)
+    stab_cross_checks(folder, figures)
+
+
+def enable(folder, vdd, figures, lines=LINES, part="xdut"):
+    names = ["i(vsupl)", "i(vsupo)", "i(vsupr)"] + [f"v(xrise.{part}.{line})" for line in lines]
     data = read_wrdata(folder / "enable.txt", names)
     time = data["time"]
 
@@ -385,12 +394,12 @@ def enable(folder, vdd, figures):
 
     # Slowest bias line after EN rises, from the 20 ohm and the stiff driver
     stiff = read_wrdata(folder / "enable_stiff.txt",
-                        ["i(vsups)", "i(vends)"] + [f"v(xstiff.xdut.{line})" for line in LINES])
+                        ["i(vsups)", "i(vends)"] + [f"v(xstiff.{part}.{line})" for line in lines])
     settle = {}
     for case, record, board in (("en20", data, "xrise"), ("en0", stiff, "xstiff")):
-        for line in LINES:
+        for line in lines:
             settle[f"{line} with EN driver {case}"] = measure.settling_time(
-                record["time"], record[f"v({board}.xdut.{line})"], ENABLE_AT)
+                record["time"], record[f"v({board}.{part}.{line})"], ENABLE_AT)
     worst, line = measure.largest(settle)
     figures.add("settle_ns", worst * 1e9)
     figures.note(f"slowest line {line}")
@@ -496,9 +505,10 @@ BENCHES = {"tran": tran, "gain": gain, "compress": compress, "twotone": twotone,
 NAN_EXEMPT = {"enable", "gain", "compress"}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="upmix.post")
-    parser.add_argument("bench", choices=sorted(BENCHES))
+def run(benches, nan_exempt, prog, argv=None):
+    """Print one bench's figures from its run folder; 1 when any is missing."""
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("bench", choices=sorted(benches))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     args = parser.parse_args(argv)
@@ -506,14 +516,18 @@ def main(argv=None):
         parser.error("needs --folder and --vdd, or SIGNOFF_DIR and SIGNOFF_VDD")
     figures = Figures()
     try:
-        if args.bench not in NAN_EXEMPT:
+        if args.bench not in nan_exempt:
             runlog.check(Path(args.folder) / "run.log")
-        BENCHES[args.bench](Path(args.folder), float(args.vdd), figures)
+        benches[args.bench](Path(args.folder), float(args.vdd), figures)
     except (ValueError, OSError) as error:
         print(f"{args.bench}: no figure: {error}", file=sys.stderr)
         return 1
     figures.print()
     return 0
+
+
+def main(argv=None):
+    return run(BENCHES, NAN_EXEMPT, "upmix.post", argv)
 
 
 if __name__ == "__main__":

@@ -23,6 +23,11 @@ CONFIGS = (
 )
 MODEL_VIEW = "model fitted in the same run"
 
+# The quadrature pair is simulated from its schematic until it is drawn
+IQ_CONFIGS = (
+    ("frieze_iq",    "schematic"),
+)
+
 # Unit name prefixes of the extracted leaves in the enable bench's figures
 BLOCKS = (("xbias_", "bias bank"), ("xbuf_", "LO buffer"), ("xcore_", "core"))
 
@@ -101,10 +106,10 @@ def row_value(values, row, corner):
 # Tables
 # ============================================================================
 
-def rows_table(runs, configs):
-    """Every row of every configuration at every corner it holds."""
+def rows_table(runs, configs, which=CONFIGS):
+    """Every row of the configurations which names, at every corner each holds."""
     lines = []
-    for config, view in CONFIGS:
+    for config, view in which:
         values = read_values(Path(runs) / config / "spec" / "values.csv")
         for row in read_config(Path(configs) / f"{config}.toml"):
             corners = row.get("corners", CORNERS)
@@ -313,6 +318,7 @@ def fill(text, name, lines, style):
 def tables(runs, configs, rules):
     return {
         "rows": rows_table(runs, configs),
+        "iq_rows": rows_table(runs, configs, IQ_CONFIGS),
         "disabled": disabled_table(runs),
         "enable": enable_table(runs),
         "straps": straps_table(rules),
@@ -322,7 +328,7 @@ def tables(runs, configs, rules):
 
 # Tables of each document
 DOCUMENTS = {
-    "README.md":                      ("md", ("rows", "disabled")),
+    "README.md":                      ("md", ("rows", "disabled", "iq_rows")),
     "doc/datasheet.rst":              ("rst", ("rows", "disabled", "enable", "straps", "model",
                                               "lodrive")),
     "doc/notes/two_tone_window.md":   ("md", ("twotone",)),

@@ -193,14 +193,81 @@ coupling capacitors.
 ### 3.4 Open items
 
 `signoff/pending` holds the rows that are not met, each with its reason and
-best figure, and the quadrature pair (frieze_iq) that the specification
-names as later work and that is not built yet. The target of the project's
+best figure. The target of the project's
 own at the res_fast_hbt_slow crossing (output 1 dB compression on the
 transistors at least -2.5 dBm) misses there, as the design note on crossing
 runs records. That figure still lies above the specification's -4 dBm, which
 is judged on the model at the three locked corners.
 
-## 4. Layout
+## 4. Quadrature mode
+
+A second top cell, `frieze_iq`, carries a quadrature pair of Gilbert cores
+that share one balun, for image-reject (single-sideband) transmit. The single
+mixer `frieze_upmix` is unchanged by it. The LO is split into I and Q by an
+RC-CR network of rppd and cap_cmim from the tapped 50 ohm termination, and
+each half drives a quad through its own LO path: a linear pre-gain of 17 dB
+and a differential pair with one input AC-grounded, which limits, so both
+quads see nearly the same LO swing whatever the LO drive and the network's
+corner. The two Gm-and-quad groups are two instances of the single mixer's
+`gilbert_core`. Their 220 ohm split loads in parallel form one pair of
+110 ohm split loads with the OUTM taps joined, so the load drop, the quad
+base level VLOB and the balun's levels stay as in the single mixer, and
+both groups feed the single mixer's `balun`. With I and Q 90 degrees apart
+the upper sideband adds and the lower cancels.
+
+```
+ LO ─[39R]─ LOT ─┬─ R ─┬─ LOI ─► lo_path I ─ LOP ─► gilbert_core I ◄─ IFIP, IFIM ─┐
+            [11R]│     C                                                         │ OUTP, OUTM, OUTMT
+            VEELO│   VEELO                                                       ├─ joined ─► balun ─► RF
+                 └─ C ─┬─ LOQ ─► lo_path Q ─ LOP ─► gilbert_core Q ◄─ IFQP, IFQM ─┘
+                       R
+                     VEELO
+ IREF, EN ─► bias_iq ─ VB, VLO, VCE, VLOB, VEF, VLQ ─► blocks
+```
+
+| Block | File | Contents |
+|-------|------|----------|
+| lo_split | `cells/lo_split.sp` | tapped 39 + 11 ohm termination returned to VEELO, RC-CR of 50 ohm rppd (24 um by 4.35 um, for matching) and 1.77 pF cap_cmim, I lagging and Q leading |
+| lo_path | `cells/lo_path.sp` | CE pre-gain of four units at 2.35 mA with 320 ohm load, limiting pair of two units a side on a 1.88 mA tail of eight Gm-unit replicas of VB, 270 ohm load, local feeds decoupled to VEELO and VEE |
+| bias_iq | `cells/bias_iq.sp` | the single mixer's `bias`, a second VB helper on its own EN follower for the four IF coupling capacitors, the pair reference VLQ about 0.44 V under VCC built like VEF, and 10 pF on VLOB |
+| iq_pair | `cells/iq_pair.sp` | the pair with the helper base as a port (for the stab bench): bias_iq, lo_split, two lo_path, two gilbert_core, balun, 40 pF of supply decoupling |
+| frieze_iq | `cells/frieze_iq.sp` | top cell: iq_pair with the helper base tied to IREF |
+
+The ports are those of the single mixer with a second IF pair.
+
+| Port | Direction | Description |
+|------|-----------|-------------|
+| VCC, VEE, VEELO, EN, IREF | | as frieze_upmix |
+| IFIP, IFIM | input | in-phase 100 MHz IF, 100 ohm differential, terminated to VB, AC-coupled |
+| IFQP, IFQM | input | quadrature 100 MHz IF, lagging I by 90 degrees for the upper sideband, 100 ohm differential, terminated to VB, AC-coupled |
+| LO | input | 1.8 GHz single-ended, 50 ohm, DC-grounded to VEELO |
+| RF | output | upper sideband at 1.9 GHz, single-ended, about 32 ohm source |
+
+Its rows are the project's own, in `signoff/frieze_iq.toml` (kind models,
+the three locked corners written out), not in the locked file. Conversion
+gain is the upper sideband delivered to 50 ohm over the available power of
+one channel's tone, with I and Q at -20 dBm each from 2 x 50 ohm, 90 degrees
+apart. Sideband suppression is the upper over the lower sideband. The
+benches are in `benches/iq/` and share one board include. Each
+single-sideband run reads 10 ns to 20 ns with the IF coupling capacitors
+started at their steady state. Benches ssb, s22, stab and enable run with
+the EN driver at 20 ohm and stiff. The compression sweep, the LO power steps
+and the mismatch samples run with the 20 ohm driver in CI, and `make
+iq-stiff` reruns the first two with the stiff driver at every corner
+(design note on the pair's benches). The pair is simulated from its
+schematic until it is drawn.
+
+<!-- generated table iq_rows -->
+<!-- end of generated table iq_rows -->
+
+`make iq-mismatch` runs the mismatch bench with 200 samples at tt outside
+CI; its record, and a run with mismatch on one block at a time, are in the
+design note on the quadrature pair's mismatch. The planted fault
+`tests/faults/lo_split_q_arm.patch` builds the Q arm of the split in the I
+arm's order, so both quads switch in the same phase; row ssb_suppression
+catches it at every corner.
+
+## 5. Layout
 
 Each drawn block is one short klayout.db script in `layout/` that places the
 kit's npn13G2 cell for every unit and IHP's PCells for rppd, rsil, cap_cmim
@@ -232,7 +299,7 @@ is judged with all three extracted (design note on the listed leaves).
 `make rules` also runs the project's own measurement of LU.b and the
 wide-metal spacing rules (`upmix/rules.py`) on every drawn cell.
 
-## 5. Use
+## 6. Use
 
 The project needs the `signoff` command, which judges the benches against
 the specification's locked limits in `signoff/frieze_upmix.limits.toml`.
@@ -248,7 +315,7 @@ configuration in `signoff/`, then the pending list):
 
     make check
 
-The `signoff run`s also plant five faults, each a patch in `tests/faults/`
+The `signoff run`s also plant six faults, each a patch in `tests/faults/`
 applied to a copy, that must fail a check that passes without it:
 
 | Fault | Caught by |
@@ -258,6 +325,7 @@ applied to a copy, that must fail a check that passes without it:
 | a broken common-centroid connection of the quad in the layout | LVS, `signoff/core.toml` |
 | the LO buffer's emitter bypass returned to VEE instead of VEELO in the layout | LVS, `signoff/lo_buffer.toml` |
 | the VEELO strap joined to VEE in the top cell's assembly | LVS, `signoff/top.toml` |
+| the Q arm of the quadrature pair's LO split built in the I arm's order | row ssb_suppression, `signoff/frieze_iq.toml` |
 
 Write the results tables of the README and the datasheet from the last
 whole sign-off run (or another, with `RUNS=`, `RULES=` and `LABEL=`):
@@ -281,7 +349,9 @@ of the supply, temperature and process ranges, configuration
 LO drive at which the first HBT reaches 1.5 V, design note on absolute
 maximum drive), `make longrun` (tran's figures 300 ns after its window,
 design note on the IF coupling's steady state) and `make em` (the
-current-density bench).
+current-density bench). For the quadrature pair, `make iq-mismatch` (200
+samples at tt) and `make iq-stiff` (its compression sweep and LO power
+steps with the stiff EN driver, which CI runs with the 20 ohm one alone).
 
 Both need ngspice 45, OpenVAF (for the model), xschem (for the symbol's
 test), the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module and the
@@ -289,12 +359,12 @@ Python packages in `requirements.txt`. `.ci/run` installs these packages,
 runs `make typical` on the clean clone before anything else is built, then
 `make check`, and prints its own wall and CPU time.
 
-## 6. Layout of the repository
+## 7. Layout of the repository
 
 | Path | Contents |
 |------|----------|
 | `cells/` | hand-written subcircuits and the top cell's xschem symbol |
-| `benches/` | ngspice decks (tran, s22, stab, compress, twotone, twotone_long, enable, losweep, lodrive, noise, absmax, tran_long, and the leaves' own lo_peak, bias_settle and top_gain), the model bench's decks in `benches/model/` and the generated Vce probe lists |
+| `benches/` | ngspice decks (tran, s22, stab, compress, twotone, twotone_long, enable, losweep, lodrive, noise, absmax, tran_long, and the leaves' own lo_peak, bias_settle and top_gain), the model bench's decks in `benches/model/`, the quadrature pair's decks in `benches/iq/` and the generated Vce probe lists |
 | `models/` | the Verilog-A behavioural model |
 | `layout/` | one layout script a drawn cell and their shared placement helpers |
 | `upmix/` | characterisation, measurement, netlist, rule, current-density bench, model fit, model bench, datasheet plot, results table, run log and bench post-processing code |

@@ -137,3 +137,32 @@ ff_hot runs of s22, compress and twotone (`signoff sim ... --corner ff_hot`,
 three at a time) printed no NaN and no gmin stepping, gave the same figures
 as before, and took 22 s, 267 s and 159 s, against 48 s, 362 s and 378 s in
 the last clean-clone run before the change.
+
+## The quadrature pair
+With the thermal nodesets of its own generated include
+(benches/iq/thermal_nodeset.inc), every ff_hot deck of frieze_iq still fell
+back on gmin stepping and printed the message, and the stab bench's eight
+parts took over 11 CPU-minutes at ff_hot before they reached their first
+AC analysis. Here the direct Newton iteration fails even with every unit's
+self-heating off (selft=0 on every unit still needed gmin stepping), and
+passes with the ff models at 27 C, so the start of the circuit, not of the
+thermal nodes, is at fault.
+
+Nodesets on subsets of the nodes of a converged operating point at ff_hot
+were tried on the ssb deck's operating point. Before the second VB helper
+was added, one nodeset on the balun's EF collector was enough; with it, the
+same nodeset no longer was, and neither were nodesets on every node of the
+bias bank, of both Gm-and-quad groups or of the balun. Every node of both
+LO paths was enough, and of those the pre-gain base GB and the tail base TB
+of each path are enough on their own. Both hang on a bias line (VLO and VB)
+through a resistor with a capacitor at the base.
+
+benches/iq/path_nodeset.inc starts both at fixed levels (GB at 1.7 V, TB
+at 0.9 V, near VLO and VB at every corner; 1.7/0.9 V, 1.71/0.95 V and
+1.75/1.0 V all converged directly at ff_hot). Every deck of the pair that
+holds the thermal nodeset includes it (enable cannot, for the tf crash
+above). The operating points of ssb at tt and ss_cold and of compress, s22
+and the stab deck's eight parts at ff_hot then converged directly, so the
+pair's posts refuse the message as the mixer's do. The narrow margin is the
+hazard: a change to the pair can bring the fallback back, and the posts
+will then refuse the run.

@@ -91,7 +91,7 @@ unmet misses its limit and stands in `signoff/pending`.
 
 <!-- generated table rows -->
 <!-- Generated from the run below. Do not edit by hand. -->
-Run: make check in the clean-clone .ci/run of 2026-12-25 (commit da4bd75, 1498 s of wall time and 147 CPU-minutes on 8 cores). Written by `python3 -m upmix.tables`.
+Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 044bb1f, 1373 s of wall time and 142 CPU-minutes on 8 cores). Written by `python3 -m upmix.tables`.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | View, bench |
 |---|---|---|---|---|---|---|
@@ -168,7 +168,7 @@ sums them by block at ff_hot (2.625 V).
 
 <!-- generated table disabled -->
 <!-- Generated from the run below. Do not edit by hand. -->
-Run: make check in the clean-clone .ci/run of 2026-12-25 (commit da4bd75, 1498 s of wall time and 147 CPU-minutes on 8 cores), three leaves extracted, bench enable at ff_hot. Written by `python3 -m upmix.tables`.
+Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 044bb1f, 1373 s of wall time and 142 CPU-minutes on 8 cores), three leaves extracted, bench enable at ff_hot. Written by `python3 -m upmix.tables`.
 
 | Block | Units | EN low (V) | EN open (V) | After EN rises (V) | Units over 1.5 V, EN low or open | Longest above 1.5 V after EN rises (ns) |
 |---|---|---|---|---|---|---|
@@ -258,6 +258,26 @@ iq-stiff` reruns the first two with the stiff driver at every corner
 schematic until it is drawn.
 
 <!-- generated table iq_rows -->
+<!-- Generated from the run below. Do not edit by hand. -->
+Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 044bb1f, 1373 s of wall time and 142 CPU-minutes on 8 cores). Written by `python3 -m upmix.tables`.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | View, bench |
+|---|---|---|---|---|---|---|
+| ssb_suppression | upper over lower sideband, LO at 1.7, 1.8 and 1.9 GHz, -3 dBm | at least 35 dBc | 52.3 | 51.6 | 43.7 | schematic, ssb |
+| ssb_suppression_lo_power | upper over lower sideband, LO at -6 and 0 dBm, 1.8 GHz | at least 30 dBc | 53.5 | 49.0 | 40.7 | schematic, lopower |
+| ssb_suppression_mismatch | upper over lower sideband, every mismatch sample, worst of 20 mismatch samples | at least 30 dBc | 42.8 |  |  | schematic, ssbmc |
+| cg | upper sideband into 50 ohm over one channel's available IF power | at least -1 dB | 3.86 | 4.69 | 3.03 | schematic, ssb |
+| lo_leak | LO at 1.8 GHz delivered to the 50 ohm RF load | at most -35 dBm | -46.8 | -44.2 | -48.7 | schematic, ssb |
+| lo_leak_mismatch | LO at the RF port, every mismatch sample, worst of 20 mismatch samples | at most -25 dBm | -35.8 |  |  | schematic, ssbmc |
+| vce | largest Vce of any HBT, LO at 1.7 to 1.9 GHz and both EN drivers | at most 1.5 V | 1.31 | 1.33 | 1.30 | schematic, ssb |
+| vce_lo_power | largest Vce of any HBT, LO at -6 and 0 dBm | at most 1.5 V | 1.30 | 1.32 | 1.34 | schematic, lopower |
+| power | mean power from the supply, enable and reference pins, stiff EN driver | at most 100 mW | 93.6 |  |  | schematic, ssb |
+| op1db_transistors | upper-sideband output 1 dB compression on transistors | at least -2.5 dBm | 2.29 | 2.21 | 2.09 | schematic, compress |
+| compression_vce | largest Vce of any HBT with the upper sideband at -4 dBm | at most 1.5 V | 1.31 | 1.32 | 1.31 | schematic, compress |
+| s22 | output reflection at 1.9 GHz with the LO running, the worse EN driver | at most -8 dB | -12.6 | -12.1 | -12.2 | schematic, s22 |
+| bias_pm | phase margin of the beta-helper loop, the worse IF port case and EN driver | at least 45 deg | 78.7 | 79.9 | 77.1 | schematic, stab |
+| enable_settling | bias lines within 1 % of final after EN rises, four IF coupling capacitors | at most 1000 ns | 502 | 741 | 358 | schematic, enable |
+| disabled_current | VCC pin current with EN low or open, the worse | at most 10 uA | 0.054 | 0.048 | 0.057 | schematic, enable |
 <!-- end of generated table iq_rows -->
 
 `make iq-mismatch` runs the mismatch bench with 200 samples at tt outside

@@ -71,3 +71,26 @@ that signoff/pending lists), both planted circuit faults were caught at
 every corner, and pytest passed. The largest loads left are tran (28.0
 CPU-minutes), the model bench's compression sweep (22.3), compress (20.9)
 and compress under the Gm degeneration fault (16.2).
+
+## With the quadrature pair
+The pair's configuration runs in `make check` beside the mixer's, with
+three cores (`signoff run -j 3`), so the mixer's longer run keeps the rest.
+Its decks use a 10 ps largest time step, eight compression steps and no
+base-resistance loop in the enable bench (design note on the pair's
+benches). The clean-clone .ci/run of commit 044bb1f on 2026-12-25, on the
+same machine with every ngspice process timed, took 1373 s of wall time and
+142 CPU-minutes (8468 s user and 69 s system), of which ngspice took 133:
+
+| Runs | CPU-minutes |
+|---|---|
+| model bench (transistor sweeps, fit and model runs) | 32.7 |
+| tran, 3 corners and 20 mismatch samples, two EN drivers each | 22.7 |
+| compress | 16.0 |
+| compress under the planted Gm degeneration fault | 13.7 |
+| enable | 7.9 |
+| the pair: stab 6.4, compress 5.2, 20 mismatch samples 3.7, ssb 2.8, enable 2.7, s22 2.1, the split fault 2.0, lopower 1.4 | 26.3 |
+| make typical, stab, s22, the balun fault, top_gain and the leaves' own benches | 13.3 |
+
+The pair's spec check took 869 s on its three cores, within the mixer's
+955 s of rows and 304 s of faults, so the wall time stayed under the
+earlier runs'.

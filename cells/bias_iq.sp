@@ -9,8 +9,8 @@ xbias VCC VEE EN IREF XH VB VLO VCE VLOB VEF bias
 * VB charges four IF coupling capacitors after EN rises, twice the single
 * mixer's, and one helper behind its 100 ohm took VLOB to 1.36 us at
 * ss_cold. QH2 shares QH's base and emitter, so the loop keeps one follower
-* from X to VB; its collector hangs on a follower of its own from EN, which
-* keeps it under 1 V of Vce with a stiff EN driver, as QH
+* from X to VB; its collector hangs on a follower of its own from EN, so
+* its Vce follows QH's with either EN driver
 * 100 ohm is the shortest rppd, 2u wide for 1.3 mA at ff_hot
 xqf4  VCC  EN   ENF2 VEE npn13G2 Nx=1
 xqf5  VCC  EN   ENF2 VEE npn13G2 Nx=1

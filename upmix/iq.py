@@ -18,7 +18,7 @@ UNITS_CSV  = Path("benches/iq/vce_units.csv")
 
 # The coupling capacitors start at their steady state, so the single-sideband
 # runs read 10 to 20 ns, as the mixer's compression sweep does (design note
-# on the quadrature pair's windows)
+# on the quadrature pair's benches)
 WINDOW     = post.COMPRESS_WINDOW
 
 # ssb and lopower steps in their decks' order: LO frequency and available power

@@ -2,13 +2,16 @@
 
 ## Design
 The RC-CR split (50 ohm rppd, 1.77 pF cap_cmim) gives each path about
-28 mV at -3 dBm of LO. Each path is a CE pre-gain (four units at 2.35 mA in all,
-8 ohm unbypassed, 320 ohm load, 17 dB into the pair's node) followed by a
-differential pair of two units a side whose other input sits at VLQ, about
-0.44 V under VCC, through a 5 pF AC ground. The pair's tail is eight
+28 mV at -3 dBm of LO by hand calculation. Each path is a CE pre-gain
+(four units at 2.35 mA in all, 8 ohm unbypassed, 320 ohm load, 17 dB into
+the pair's node) followed by a differential pair of two units a side whose
+other input sits at VLQ, about 0.44 V under VCC, through a 5 pF AC ground. The pair's tail is eight
 Gm-unit replicas of VB, 1.88 mA at every corner, and its 270 ohm load sets
-the LO peak at the quad's LOP. A path draws 4.22 mA at tt, under the
-4.7 mA of the single mixer's LO buffer.
+the LO peak at the quad's LOP. A path drew 4.22 mA at tt in the scratch
+decks below, under the 4.7 mA of the single mixer's LO buffer. Those decks
+ran before the pre-gain went from two units to four and the split's
+resistors were widened for matching (design note on the pair's mismatch),
+and before the second VB helper.
 
 The split's outputs are 90 degrees apart for any load that is equal on both,
 so the paths' input capacitance does not enter C. Matching the two loads

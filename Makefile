@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := tran s22 stab enable
 CROSSINGS := ss_cold_high ff_hot_low res_slow_hbt_fast res_fast_hbt_slow
 
-.PHONY: FORCE all characterise layout pictures model extract probes rules typical em test signoff \
+.PHONY: FORCE all characterise layout pictures model extract probes iq-probes rules typical em test signoff \
         check configs crossings mismatch iq-mismatch iq-stiff absmax longrun twotone lodrive datasheet tables
 
 # ============================================================================
@@ -53,11 +53,13 @@ extract: layout
 	  $(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; \
 	done
 
-probes: extract
+probes: extract iq-probes
 	$(PYTHON) -m upmix.netlist probes --top frieze_upmix --instance xdut --cells cells \
 	  $(foreach cell,$(LEAVES),--replace build/extracted/$(cell).spice) \
 	  --out benches/vce_probes.inc --enable benches/enable_probes.inc \
 	  --nodeset benches/thermal_nodeset.inc
+
+iq-probes:
 	$(PYTHON) -m upmix.netlist probes --top frieze_iq --instance xdut --cells cells \
 	  --out benches/iq/vce_probes.inc --enable benches/iq/enable_probes.inc \
 	  --nodeset benches/iq/thermal_nodeset.inc
@@ -171,7 +173,7 @@ mismatch: probes model
 
 # Sideband suppression and LO leakage of the quadrature pair over 200
 # mismatch samples at tt
-iq-mismatch: probes
+iq-mismatch: iq-probes
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/frieze_iq.toml ssbmc --corner tt --samples 200 --out build/iq_mismatch \
 	  > build/iq_mismatch.txt
@@ -182,7 +184,7 @@ iq-mismatch: probes
 
 # The quadrature pair's benches that CI runs with the 20 ohm EN driver alone,
 # rerun with a stiff one at every corner
-iq-stiff: probes
+iq-stiff: iq-probes
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/frieze_iq.toml compress lopower --corner tt,ss_cold,ff_hot --samples 0 \
 	  --at ren=1e-3 --out build/iq_stiff > build/iq_stiff.txt; status=$$?; \

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from upmix import measure, post
-from upmix.post import F_IF, P_IF_DBM, R_LOAD, Figures
+from upmix.post import F_IF, R_LOAD, Figures
 from upmix.wrdata import read_wrdata
 
 # ============================================================================
@@ -47,23 +47,16 @@ def sidebands(time, rf, f_lo, window=WINDOW):
 
 def ssb_case(folder, stem, vdd, simulated, f_lo, p_lo):
     data = read_wrdata(folder / f"{stem}.txt", ["v(rf)", "i(vsup)", "v(slo)"])
-    time, rf = data["time"], data["v(rf)"]
 
     # The LO EMF must carry the step's drive
-    emf = measure.tone(time, data["v(slo)"], f_lo, *WINDOW)
+    emf = measure.tone(data["time"], data["v(slo)"], f_lo, *WINDOW)
     post._check_level(f"{stem} LO at {f_lo / 1e6:g} MHz", abs(emf) ** 2 / (8 * R_LOAD), p_lo)
 
-    usb, lsb, lo = sidebands(time, rf, f_lo)
     record = folder / f"{stem.replace('ssb', 'ssb_vce', 1)}.txt"
-    check = post._checked_vce(record, simulated, UNITS_CSV)
-    until = read_wrdata(record, [])["time"] <= WINDOW[1]
-    return {
-        "cg_db": measure.dbm(abs(usb), R_LOAD) - P_IF_DBM,
-        "ssb_dbc": measure.sideband_suppression_db(usb, lsb),
-        "lo_leak_dbm": measure.dbm(abs(lo), R_LOAD),
-        "supply_mw": -vdd * post._window_mean(time, data["i(vsup)"], WINDOW) * 1e3,
-        "vce_max_v": max(trace[until].max() for trace in check.traces.values()),
-    }, check
+    values, check = post.rf_case(data, record, vdd, simulated, WINDOW, f_lo, UNITS_CSV)
+    usb, lsb, _ = sidebands(data["time"], data["v(rf)"], f_lo)
+    values["ssb_dbc"] = measure.sideband_suppression_db(usb, lsb)
+    return values, check
 
 
 def _worst(figures, name, cases, lowest):
@@ -75,16 +68,9 @@ def _worst(figures, name, cases, lowest):
     return sign * value
 
 
-def _expect_steps(folder, count):
-    found = sorted(path.stem for path in folder.glob("ssb_[0-9]*.txt"))
-    wanted = sorted(f"ssb_{step}" for step in range(count))
-    if found != wanted:
-        raise ValueError(f"ssb records {found}, expected {wanted}")
-
-
 def _steps(folder, vdd, steps, figures):
     """Each step's figures, added with the step's number, and their Vce checks."""
-    _expect_steps(folder, len(steps))
+    post._expect_steps(folder, "ssb", len(steps), "ssb_[0-9]*.txt")
     simulated = post._simulated_units(folder)
     cases, checks = {}, {}
     for step, (f_lo, p_lo) in enumerate(steps):
@@ -129,7 +115,7 @@ def lopower(folder, vdd, figures):
 
 def ssbmc(folder, vdd, figures):
     """Suppression and LO leakage at the acceptance drive, one sample."""
-    _expect_steps(folder, 1)
+    post._expect_steps(folder, "ssb", 1, "ssb_[0-9]*.txt")
     values, check = ssb_case(folder, "ssb_0", vdd, post._simulated_units(folder),
                              *SSB_STEPS[0])
     for name, value in values.items():

@@ -99,15 +99,17 @@ def _window_mean(time, values, window=WINDOW):
 EN_DRIVERS = (("en20", ""), ("en0", "_stiff"))
 
 
-def _tran_case(folder, stem, vdd, simulated, window=WINDOW):
-    data = read_wrdata(folder / f"tran{stem}.txt", ["v(rf)", "i(vsup)"])
+def rf_case(data, record, vdd, simulated, window=WINDOW, f_lo=F_LO, units_csv=None):
+    """Gain, LO leakage, rail power and largest Vce of one run, and its Vce check.
+
+    data holds time, v(rf) and i(vsup); record is the run's Vce record.
+    """
     time, rf = data["time"], data["v(rf)"]
 
     # Tones into the 50 ohm load
-    usb = measure.tone(time, rf, F_RF, *window)
-    lo = measure.tone(time, rf, F_LO, *window)
-    record = folder / f"vce{stem}.txt"
-    check = _checked_vce(record, simulated)
+    usb = measure.tone(time, rf, f_lo + F_IF, *window)
+    lo = measure.tone(time, rf, f_lo, *window)
+    check = _checked_vce(record, simulated, units_csv)
     until = read_wrdata(record, [])["time"] <= window[1]
     return {
         "cg_db": measure.dbm(abs(usb), R_LOAD) - P_IF_DBM,
@@ -118,6 +120,11 @@ def _tran_case(folder, stem, vdd, simulated, window=WINDOW):
         # window's end
         "vce_max_v": max(trace[until].max() for trace in check.traces.values()),
     }, check
+
+
+def _tran_case(folder, stem, vdd, simulated, window=WINDOW):
+    data = read_wrdata(folder / f"tran{stem}.txt", ["v(rf)", "i(vsup)"])
+    return rf_case(data, folder / f"vce{stem}.txt", vdd, simulated, window)
 
 
 def tran(folder, vdd, figures):
@@ -285,8 +292,8 @@ def twotonelong(folder, vdd, figures):
     _two_tone(folder / "twotone_long.txt", IF_TONES, TWO_TONE_WINDOW, EMPTY_BINS, figures)
 
 
-def _expect_steps(folder, stem, count):
-    found = sorted(path.stem for path in folder.glob(f"{stem}_*.txt"))
+def _expect_steps(folder, stem, count, pattern=None):
+    found = sorted(path.stem for path in folder.glob(pattern or f"{stem}_*.txt"))
     wanted = sorted(f"{stem}_{step}" for step in range(count))
     if found != wanted:
         raise ValueError(f"{stem} records {found}, expected {wanted}")

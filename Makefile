@@ -183,12 +183,15 @@ iq-mismatch: iq-probes
 	  --limit -25
 
 # The quadrature pair's benches that CI runs with the 20 ohm EN driver alone,
-# rerun with a stiff one at every corner
+# rerun with a stiff one: compression and LO power steps at every corner, the
+# 20 mismatch samples at tt
 iq-stiff: iq-probes
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/frieze_iq.toml compress lopower --corner tt,ss_cold,ff_hot --samples 0 \
 	  --at ren=1e-3 --out build/iq_stiff > build/iq_stiff.txt; status=$$?; \
-	grep '^row' build/iq_stiff.txt; exit $$status
+	$(SIGNOFF) sim signoff/frieze_iq.toml ssbmc --corner tt --samples 20 \
+	  --at ren=1e-3 --out build/iq_stiff_mismatch > build/iq_stiff_mismatch.txt || status=1; \
+	grep -h '^row' build/iq_stiff.txt build/iq_stiff_mismatch.txt; exit $$status
 
 # tran's figures 300 ns after its window, at every corner and for the 20
 # mismatch samples of tt

@@ -11,7 +11,7 @@
 * The split's outputs and the pre-gain ride on VEELO, which carries the LO
 * port's return, so this feed must follow VEELO: 50 ohm against 20 pF keeps
 * a tenth of the VEELO bounce on the collector load
-* 4u wide for 2.8 mA at ff_hot
+* 4u wide for 3.1 mA at ff_hot with a stiff EN driver
 xrfg  VCC   VCCG  VEE rppd w=4e-6 l=0.5e-6
 xcfg1 VCCG  VEELO cap_cmim w=57.7e-6 l=57.7e-6
 xcfg2 VCCG  VEELO cap_cmim w=57.7e-6 l=57.7e-6
@@ -50,9 +50,10 @@ xqg4  GC    GB    GE    VEE npn13G2 Nx=1
 * into the loaded pair node; 15 dB left the pair short of limiting at -6 dBm
 * and ff_hot. 40 mV of input swings 1.9 mA peak on 2.35 mA
 * rsil 8u wide for 4.8 mA peak at ff_hot, 0.7 of the contact limit;
-* rppd 3u wide for 2.8 mA, the AC being bypassed
+* rppd 4u wide for 3.1 mA at ff_hot with a stiff EN driver, the AC being
+* bypassed; 3u wide it ran at 0.87 of the limit
 xrge  GE    GE2   VEE rsil w=8e-6 l=7.868e-6
-xrgs  GE2   VEELO VEE rppd w=3e-6 l=3.569e-6
+xrgs  GE2   VEELO VEE rppd w=4e-6 l=4.845e-6
 xcge1 GE2   VEELO cap_cmim w=57.7e-6 l=57.7e-6
 xcge2 GE2   VEELO cap_cmim w=57.7e-6 l=57.7e-6
 xcge3 GE2   VEELO cap_cmim w=57.7e-6 l=57.7e-6

@@ -309,7 +309,7 @@ names, unless the row names a record.
        stab benches and the model bench's LO runs were shortened. Design
        note on sign-off time.
      - Row oip3_transistors (10.7, 10.2 and 10.6 dBm at tt, ss_cold and
-       ff_hot, 0.07 to 0.09 dB under the 1 us record), met. ``make
+       ff_hot, 0.07 to 0.09 dB under the 1 us record), met. ```make
        twotone`` record in the design note, 200 ns within 0.03 dB of 1 us
        at every corner. The clean-clone .ci/run of commit da4bd75 took
        1498 s of wall time and 147 CPU-minutes on 8 cores of the slower
@@ -387,8 +387,9 @@ names, unless the row names a record.
 The same review worked five cases of the quadrature pair that the
 specification names as later work. The pair is now built as frieze_iq, on
 its schematic, with rows of the project's own in signoff/frieze_iq.toml
-(README section 4); the table names the row that covers each finding. Its
-figures are in the README's results table of the pair, which names its run.
+(README section 4); the table names the row that covers each finding and
+its worst figure over the corners, from the run that the README's results
+table of the pair names.
 
 .. list-table::
    :header-rows: 1
@@ -405,7 +406,9 @@ figures are in the README's results table of the pair, which names its run.
      - medium
      - The quadrature mode's LO paths limit.
      - Rows ssb_suppression_lo_power (at least 30 dBc at LO -6 and 0 dBm)
-       and vce_lo_power on bench lopower, every corner. For the single
+       and vce_lo_power on bench lopower, every corner: met, worst 40.7 dBc
+       and 1.34 V at ff_hot, and met with the stiff EN driver in ``make
+       iq-stiff`` (design note on the pair's benches). For the single
        mixer, bench lodrive (datasheet section 4.2) gives -0.24 dB to
        +2.54 dB at tt over that range, with every tran row held from
        -6 dBm to +6 dBm.
@@ -418,7 +421,11 @@ figures are in the README's results table of the pair, which names its run.
        path (17 dB, design note on the pair's LO paths).
      - Rows ssb_suppression (LO at 1.7, 1.8 and 1.9 GHz, both EN drivers),
        ssb_suppression_lo_power and cg, every corner, and
-       ssb_suppression_mismatch over 20 samples at tt.
+       ssb_suppression_mismatch over 20 samples at tt: met, worst 43.7 dBc,
+       40.7 dBc, +3.03 dB and 42.8 dBc. ``make iq-mismatch``: worst of 200
+       samples 40.0 dBc (design note on the pair's mismatch). The I and Q
+       swings at the quads still differ by up to 0.82 dB, over the 0.1 dB
+       aimed at (design note on the pair's LO paths).
    * - 25
      - A limiting single-ended stage cuts off at 1.75 V to 1.85 V of Vce and
        draws LO current from VCC, which reaches the RF load past the
@@ -429,14 +436,16 @@ figures are in the README's results table of the pair, which names its run.
        feeds decoupled locally.
      - Rows vce, vce_lo_power and lo_leak (at most -35 dBm) of frieze_iq,
        every corner, with the package in the bench; lo_leak_mismatch over
-       20 samples at tt.
+       20 samples at tt: met, worst 1.34 V, -44.2 dBm at ss_cold and
+       -35.8 dBm over the samples.
    * - 26
      - A second Gm pair and a second buffer of today's kind leave no power
        for limiting under the 100 mW row.
      - medium
      - Each LO path, whole, fits in the LO buffer's 4.7 mA (4.22 mA at tt
        on the schematic).
-     - Row power of frieze_iq at tt with the stiff EN driver.
+     - Row power of frieze_iq at tt with the stiff EN driver: met,
+       93.6 mW.
    * - 27
      - Four IF coupling capacitors double the charge that VB must deliver
        after EN rises.
@@ -444,4 +453,4 @@ figures are in the README's results table of the pair, which names its run.
      - The EN follower of finding 23, and in bias_iq a second helper on a
        follower of its own (design note on the pair's enable settling).
      - Row enable_settling of frieze_iq (four 1 nF capacitors, both EN
-       drivers), every corner.
+       drivers), every corner: met, worst 741 ns at ss_cold.

@@ -253,8 +253,8 @@ single-sideband run reads 10 ns to 20 ns with the IF coupling capacitors
 started at their steady state. Benches ssb, s22, stab and enable run with
 the EN driver at 20 ohm and stiff. The compression sweep, the LO power steps
 and the mismatch samples run with the 20 ohm driver in CI, and `make
-iq-stiff` reruns the first two with the stiff driver at every corner
-(design note on the pair's benches). The pair is simulated from its
+iq-stiff` reruns all three with the stiff driver, the first two at every
+corner (design note on the pair's benches). The pair is simulated from its
 schematic until it is drawn.
 
 <!-- generated table iq_rows -->
@@ -370,8 +370,9 @@ LO drive at which the first HBT reaches 1.5 V, design note on absolute
 maximum drive), `make longrun` (tran's figures 300 ns after its window,
 design note on the IF coupling's steady state) and `make em` (the
 current-density bench). For the quadrature pair, `make iq-mismatch` (200
-samples at tt) and `make iq-stiff` (its compression sweep and LO power
-steps with the stiff EN driver, which CI runs with the 20 ohm one alone).
+samples at tt) and `make iq-stiff` (its compression sweep, LO power steps
+and 20 mismatch samples with the stiff EN driver, which CI runs with the
+20 ohm one alone).
 
 Both need ngspice 45, OpenVAF (for the model), xschem (for the symbol's
 test), the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module and the

@@ -27,8 +27,8 @@ ssb (acceptance case), s22, stab and enable run with the EN driver at
 power steps and the mismatch samples run with the 20 ohm driver in CI; the
 stiff driver raises EN by about 0.1 V and with it VLO and VCE. `make
 iq-stiff` reruns the compression sweep and the LO power steps with the
-stiff driver at every corner (`signoff sim ... --at ren=1e-3`), and its
-record is below.
+stiff driver at every corner, and the mismatch samples at tt (`signoff
+sim ... --at ren=1e-3`), and its record is below.
 
 ## Other choices
 - The LO power steps are a bench of their own (lopower), so the planted
@@ -45,8 +45,10 @@ record is below.
   record is 1.2 us long, for a slowest line settled by 0.75 us.
 
 ## Record with the stiff EN driver
-`make iq-stiff` on 2026-12-25 (schematic), beside the same benches with
-the 20 ohm driver in the signoff run of frieze_iq of the same day:
+`make iq-stiff` on 2026-12-25 (schematic, with the pre-gain's emitter
+resistor widened as in the design note on current density in the pair,
+which moved each figure below by under 0.003), beside the same benches with the
+20 ohm driver in the signoff run of frieze_iq of the same day:
 
 | Corner | Output 1 dB compression | Largest Vce at -4 dBm out | Suppression at LO -6 and 0 dBm, worse | Largest Vce at LO -6 and 0 dBm |
 |---|---|---|---|---|
@@ -55,4 +57,6 @@ the 20 ohm driver in the signoff run of frieze_iq of the same day:
 | ff_hot | +2.04 dBm (+2.09) | 1.33 V (1.31) | 40.8 dBc (40.7) | 1.32 V (1.34) |
 
 Every row holds with either driver. The stiff driver costs up to 0.05 dB
-of compression point and adds up to 0.02 V of Vce at -4 dBm of output.
+of compression point and adds up to 0.02 V of Vce at -4 dBm of output. Its
+20 mismatch samples at tt gave a worst of 42.8 dBc (sample 10) and
+-35.75 dBm (sample 12), against 42.8 dBc and -35.8 dBm with 20 ohm.

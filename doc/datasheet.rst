@@ -153,7 +153,7 @@ highest supply).
 
 .. Generated from the run below. Do not edit by hand.
 
-Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 044bb1f, 1373 s of wall time and 142 CPU-minutes on 8 cores), three leaves extracted, bench enable at ff_hot. Written by ``python3 -m upmix.tables``.
+Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 8674bdd, 1367 s of wall time and 141 CPU-minutes on 8 cores), three leaves extracted, bench enable at ff_hot. Written by ``python3 -m upmix.tables``.
 
 .. list-table::
    :header-rows: 1
@@ -244,7 +244,7 @@ ratio of every recorded strap and via array.
 
 .. Generated from the run below. Do not edit by hand.
 
-Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 044bb1f, 1373 s of wall time and 142 CPU-minutes on 8 cores), make rules, 333 straps and via arrays. Written by ``python3 -m upmix.tables``.
+Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 8674bdd, 1367 s of wall time and 141 CPU-minutes on 8 cores), make rules, 333 straps and via arrays. Written by ``python3 -m upmix.tables``.
 
 .. list-table::
    :header-rows: 1
@@ -279,7 +279,7 @@ its limit and stands in the project's pending list.
 
 .. Generated from the run below. Do not edit by hand.
 
-Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 044bb1f, 1373 s of wall time and 142 CPU-minutes on 8 cores). Written by ``python3 -m upmix.tables``.
+Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 8674bdd, 1367 s of wall time and 141 CPU-minutes on 8 cores). Written by ``python3 -m upmix.tables``.
 
 .. list-table::
    :header-rows: 1
@@ -616,7 +616,7 @@ disabled_current and enable_settling are in the table of section 4.
 
 .. Generated from the run below. Do not edit by hand.
 
-Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 044bb1f, 1373 s of wall time and 142 CPU-minutes on 8 cores), three leaves extracted, bench enable. Written by ``python3 -m upmix.tables``.
+Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 8674bdd, 1367 s of wall time and 141 CPU-minutes on 8 cores), three leaves extracted, bench enable. Written by ``python3 -m upmix.tables``.
 
 .. list-table::
    :header-rows: 1
@@ -796,7 +796,7 @@ section 4.
 
 .. Generated from the run below. Do not edit by hand.
 
-Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 044bb1f, 1373 s of wall time and 142 CPU-minutes on 8 cores), three leaves extracted and the model, bench model. Written by ``python3 -m upmix.tables``.
+Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 8674bdd, 1367 s of wall time and 141 CPU-minutes on 8 cores), three leaves extracted and the model, bench model. Written by ``python3 -m upmix.tables``.
 
 .. list-table::
    :header-rows: 1

@@ -91,7 +91,7 @@ unmet misses its limit and stands in `signoff/pending`.
 
 <!-- generated table rows -->
 <!-- Generated from the run below. Do not edit by hand. -->
-Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 044bb1f, 1373 s of wall time and 142 CPU-minutes on 8 cores). Written by `python3 -m upmix.tables`.
+Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 8674bdd, 1367 s of wall time and 141 CPU-minutes on 8 cores). Written by `python3 -m upmix.tables`.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | View, bench |
 |---|---|---|---|---|---|---|
@@ -168,7 +168,7 @@ sums them by block at ff_hot (2.625 V).
 
 <!-- generated table disabled -->
 <!-- Generated from the run below. Do not edit by hand. -->
-Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 044bb1f, 1373 s of wall time and 142 CPU-minutes on 8 cores), three leaves extracted, bench enable at ff_hot. Written by `python3 -m upmix.tables`.
+Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 8674bdd, 1367 s of wall time and 141 CPU-minutes on 8 cores), three leaves extracted, bench enable at ff_hot. Written by `python3 -m upmix.tables`.
 
 | Block | Units | EN low (V) | EN open (V) | After EN rises (V) | Units over 1.5 V, EN low or open | Longest above 1.5 V after EN rises (ns) |
 |---|---|---|---|---|---|---|
@@ -233,6 +233,9 @@ the upper sideband adds and the lower cancels.
 | iq_pair | `cells/iq_pair.sp` | the pair with the helper base as a port (for the stab bench): bias_iq, lo_split, two lo_path, two gilbert_core, balun, 40 pF of supply decoupling |
 | frieze_iq | `cells/frieze_iq.sp` | top cell: iq_pair with the helper base tied to IREF |
 
+The currents and levels in the table are the schematic's at tt, from the
+scratch runs of the LO paths in the design note on the pair's LO paths.
+
 The ports are those of the single mixer with a second IF pair.
 
 | Port | Direction | Description |
@@ -259,7 +262,7 @@ schematic until it is drawn.
 
 <!-- generated table iq_rows -->
 <!-- Generated from the run below. Do not edit by hand. -->
-Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 044bb1f, 1373 s of wall time and 142 CPU-minutes on 8 cores). Written by `python3 -m upmix.tables`.
+Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 8674bdd, 1367 s of wall time and 141 CPU-minutes on 8 cores). Written by `python3 -m upmix.tables`.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | View, bench |
 |---|---|---|---|---|---|---|

@@ -31,6 +31,10 @@ stiff driver at every corner, and the mismatch samples at tt (`signoff
 sim ... --at ren=1e-3`), and its record is below.
 
 ## Other choices
+- The ssb deck first stepped the LO through a vector of frequency and power
+  pairs indexed by the step count; ngspice warned "upper limit 2 should be
+  1" on the indexing and signoff voided the run. Plain foreach loops over
+  the frequencies, and in lopower over the powers, replaced it.
 - The LO power steps are a bench of their own (lopower), so the planted
   split fault, which reruns its row's bench at every corner, runs four
   transients and not six.

@@ -94,3 +94,6 @@ same machine with every ngspice process timed, took 1373 s of wall time and
 The pair's spec check took 869 s on its three cores, within the mixer's
 955 s of rows and 304 s of faults, so the wall time stayed under the
 earlier runs'.
+The clean-clone .ci/run of commit 8674bdd (shared post code, the pre-gain's
+wider emitter resistor) on the same day took 1367 s and 141 CPU-minutes
+(8384 s user and 69 s system), without the timing wrapper.

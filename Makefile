@@ -11,6 +11,7 @@ RUN     := build/signoff/frieze_upmix
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := tran s22 stab enable
 CROSSINGS := ss_cold_high ff_hot_low res_slow_hbt_fast res_fast_hbt_slow
+TOP_CROSSINGS := tt,ss_cold,ff_hot,ss_hot_low,ss_hot_high,ss_cold_high,ff_cold_low,ff_cold_high,ff_hot_low
 
 .PHONY: FORCE all characterise layout pictures model extract probes iq-probes rules typical em test signoff \
         check configs crossings mismatch iq-mismatch iq-stiff absmax longrun twotone lodrive datasheet tables
@@ -47,17 +48,29 @@ pictures: layout
 	  --png doc/frieze_upmix_layout.png
 
 # The mixer's probes name the nets of the extracted leaves, which the sign-off
-# simulates; the quadrature pair's name its schematic
+# simulates, and those of the whole part extracted for the top's own benches;
+# the quadrature pair's name its schematic. The start nodeset holds every net
+# of the mixer at its typical operating point (design note on the
+# operating-point NaN)
 extract: layout
 	@for cell in $(LEAVES); do \
 	  $(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; \
 	done
 
-probes: extract iq-probes
+probes: extract iq-probes model
 	$(PYTHON) -m upmix.netlist probes --top frieze_upmix --instance xdut --cells cells \
 	  $(foreach cell,$(LEAVES),--replace build/extracted/$(cell).spice) \
 	  --out benches/vce_probes.inc --enable benches/enable_probes.inc \
 	  --nodeset benches/thermal_nodeset.inc
+	$(SIGNOFF) sim signoff/frieze_upmix.toml start --corner tt --samples 0 --out build/start \
+	  > build/start.txt
+	$(PYTHON) -m upmix.netlist start --top frieze_upmix --instance xdut --cells cells \
+	  $(foreach cell,$(LEAVES),--replace build/extracted/$(cell).spice) \
+	  --op build/start/spec/start/tt/start_op.txt --out benches/start_nodeset.inc
+	$(SIGNOFF) extract signoff/top.toml frieze_upmix
+	$(PYTHON) -m upmix.netlist probes --top frieze_upmix --instance xdut --cells cells \
+	  --replace build/extracted/frieze_upmix.spice --out benches/top_vce_probes.inc \
+	  --units benches/top_vce_units.csv
 
 iq-probes:
 	$(PYTHON) -m upmix.netlist probes --top frieze_iq --instance xdut --cells cells \
@@ -155,7 +168,9 @@ FORCE:
 # Records outside CI
 # ============================================================================
 
-# Each block's benches once at the crossings of the specification's ranges
+# Each block's benches once at the crossings of the specification's ranges,
+# and the compression headroom of the whole part extracted at every crossing
+# of the slow and fast models
 crossings: probes model
 	@mkdir -p build/crossings
 	@status=0; for corner in $(CROSSINGS); do \
@@ -163,6 +178,8 @@ crossings: probes model
 	    --corner $$corner --samples 0 --out build/crossings/$$corner \
 	    > build/crossings/$$corner.txt || status=1; \
 	done; \
+	$(SIGNOFF) sim signoff/crossings/top_crossings.toml top_compress --corner $(TOP_CROSSINGS) \
+	  --samples 0 --out build/crossings/top > build/crossings/top.txt || status=1; \
 	grep -h '^row' build/crossings/*.txt; exit $$status
 
 # LO leakage of 200 mismatch samples at tt

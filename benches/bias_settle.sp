@@ -43,12 +43,12 @@ rceb  vce   ceb   2k
 rcebb ceb   0     63k
 cceb  ceb   0     2p
 
-* VLOB: the quad base bias (2 x 2 kohm), six bases a side (3.8 uA at
-* 1.73 V), 2 pF on LOP and 10 pF on LOM
+* VLOB: the quad base bias (2 x 2 kohm), twelve bases a side (3.5 uA at
+* 1.74 V), 2 pF on LOP and 10 pF on LOM
 rlop  vlob  lop   2k
 rlom  vlob  lom   2k
-rlopb lop   0     455k
-rlomb lom   0     455k
+rlopb lop   0     491k
+rlomb lom   0     491k
 clop  lop   0     2p
 clom  lom   0     10p
 

@@ -24,11 +24,11 @@ rlos  slo  blo  50
 clos  blo  lo   1n
 
 * Quad load
-* 2 kohm base feed to VLOB and 56 fF, of which 26 fF are the six LOP units
-* at the switching point (small-signal, LOM held) and 30 fF the LOP wiring of
-* the extracted core
+* 2 kohm base feed to VLOB and 89 fF, of which 48 fF are the twelve LOP
+* units at the switching point (small-signal, LOM held) and 41 fF the LOP
+* wiring of the extracted core
 rlop  lop  vlob 2k
-clop  lop  0    56f
+clop  lop  0    89f
 
 xdut  vcc vee veelo lo vlo lop lo_buffer
 

@@ -39,9 +39,11 @@ rlo   lo   0    50
 rrf   rf   0    50
 xdut  vcc vee veelo en IREF XH PIF MIF lo rf upmix_probed
 
-* Thermal nodes start at ambient, or the operating point at 85 C falls back
-* on gmin stepping (design note on the operating-point NaN)
+* Thermal nodes start at ambient and every net of the part at its typical
+* operating point, or the operating point at 85 C falls back on gmin
+* stepping (design note on the operating-point NaN)
 .include $ROOT/benches/thermal_nodeset.inc
+.include $ROOT/benches/start_nodeset.inc
 .ends board
 
 * IF port terminated by 2 x 50 ohm through the board capacitors

@@ -53,9 +53,11 @@ rload rf   0    50
 
 xdut  vcc vee veelo en iref ifp ifm lo rf frieze_upmix
 
-* Thermal nodes start at ambient, or the operating point at 85 C falls back
-* on gmin stepping (design note on the operating-point NaN)
+* Thermal nodes start at ambient and every net of the part at its typical
+* operating point, or the operating point at 85 C falls back on gmin
+* stepping (design note on the operating-point NaN)
 .include $ROOT/benches/thermal_nodeset.inc
+.include $ROOT/benches/start_nodeset.inc
 
 .control
 set num_threads=1

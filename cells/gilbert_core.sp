@@ -65,21 +65,36 @@ xrgm10 EGM10 VEE VEE rppd w=2e-6 l=4.05e-6
 xrgm11 EGM11 VEE VEE rppd w=2e-6 l=4.05e-6
 xrgm12 EGM12 VEE VEE rppd w=2e-6 l=4.05e-6
 
-* Switching quad, three units a device
-* 3 units carry the 3 mA side current at 1 mA a unit when switched on,
-* where fT is 305 GHz at 27 C (npn13g2_ft.csv)
+* Switching quad, six units a device
+* 0.47 mA a unit at the 2.8 mA side current. With -4 dBm of output at slow
+* models and 85 C a side peaks near 5.1 mA, 0.85 mA a unit. Three units
+* took 1.7 mA a unit there, near the fT peak at their low Vce
+* (npn13g2_ft.csv), and the on device's Vbe rise pulled CP or CM down,
+* which put 1.54 V across the off device on OUTM
 xq1a  OUTP LOP CP VEE npn13G2 Nx=1
 xq1b  OUTP LOP CP VEE npn13G2 Nx=1
 xq1c  OUTP LOP CP VEE npn13G2 Nx=1
+xq1d  OUTP LOP CP VEE npn13G2 Nx=1
+xq1e  OUTP LOP CP VEE npn13G2 Nx=1
+xq1f  OUTP LOP CP VEE npn13G2 Nx=1
 xq2a  OUTM LOM CP VEE npn13G2 Nx=1
 xq2b  OUTM LOM CP VEE npn13G2 Nx=1
 xq2c  OUTM LOM CP VEE npn13G2 Nx=1
+xq2d  OUTM LOM CP VEE npn13G2 Nx=1
+xq2e  OUTM LOM CP VEE npn13G2 Nx=1
+xq2f  OUTM LOM CP VEE npn13G2 Nx=1
 xq3a  OUTP LOM CM VEE npn13G2 Nx=1
 xq3b  OUTP LOM CM VEE npn13G2 Nx=1
 xq3c  OUTP LOM CM VEE npn13G2 Nx=1
+xq3d  OUTP LOM CM VEE npn13G2 Nx=1
+xq3e  OUTP LOM CM VEE npn13G2 Nx=1
+xq3f  OUTP LOM CM VEE npn13G2 Nx=1
 xq4a  OUTM LOP CM VEE npn13G2 Nx=1
 xq4b  OUTM LOP CM VEE npn13G2 Nx=1
 xq4c  OUTM LOP CM VEE npn13G2 Nx=1
+xq4d  OUTM LOP CM VEE npn13G2 Nx=1
+xq4e  OUTM LOP CM VEE npn13G2 Nx=1
+xq4f  OUTM LOP CM VEE npn13G2 Nx=1
 
 * Loads, two equal halves each
 * RL = 220 ohm: DL = 0.66 V at 3 mA; OUTP halves only load alike

@@ -26,7 +26,7 @@ The block diagram below shows the signal path and the bias lines.
                  VCC                                      VCC             VCC
                   |                                        |               |
     LO ─┬─[39R]─┬─[Cin]─► lo_buffer ─[Cout]─ LOP ─►┌──────────────┐ 2 x RL/2   [Rcef]─┤10 pF
-        │      [11R]      (CE, RC=185R)            │ quad 4 x 3   │─ OUTP ─[Cc]──► EF x8 ── R11 ──┐
+        │      [11R]      (CE, RC=185R)            │ quad 4 x 6   │─ OUTP ─[Cc]──► EF x8 ── R11 ──┐
       VEELO   VEELO              VLOB ─[2k]─ LOP,  │ (LOM, 10 pF) │─ OUTMT ─[Cc]─► CE x8 ─────────┼─[Cout]── RF
     IFP ─┬─────────────────────────────── LOM ────►│ Gm 2 x 12    │                   R12          │  50 ohm
     IFM ─┼────────────────────────────────────────►└──────────────┘                   VEE
@@ -141,10 +141,16 @@ resistors, capacitors and HBTs at their worst-case models) and ff_hot (ff,
 
 The SG13G2 Process Specification (section 3.1, npn13g2) gives BVCEO of
 1.4 V minimum (1.6 V target) with the base open and BVCBO of 3.8 V minimum.
-Enabled and settled, no HBT exceeds 1.5 V at any corner, at the acceptance
-drive or with the output at -4 dBm (rows vce and compression_vce in
-section 4). With EN low or open no current flows, so VCC lands across every
-HBT whose collector has no other path. The table below sums, by block, the
+Enabled and settled, no HBT exceeds 1.5 V at the three corners, at the
+acceptance drive or with the output at -4 dBm (rows vce and compression_vce
+in section 4). With -4 dBm of output the same holds on the whole part
+extracted at every combination of slow or fast models, 2.375 V or 2.625 V,
+and -40 C or 85 C, and at the four crossings of the design note on crossing
+runs (``make crossings``). The largest Vce there is 1.475 V, in the quad at
+slow models, 2.625 V and 85 C, and 1.486 V, in the balun's CE at fast
+models, 2.625 V and -40 C. Typical models were run at 2.5 V and 27 C only.
+With EN low or open no current flows, so VCC lands across every HBT whose
+collector has no other path. The table below sums, by block, the
 largest Vce with EN low and with EN open, the largest Vce after EN rises,
 and the longest time above 1.5 V after EN rises, at ff_hot (2.625 V, the
 highest supply).
@@ -204,8 +210,9 @@ disabled keeps VCC off the unbiased units.
 The drive at which the first HBT reaches 1.5 V of Vce is taken as the
 absolute maximum. ``make absmax`` sweeps the IF power a tone with the LO at
 -3 dBm, and the LO power with the IF at -20 dBm a tone, at each corner with
-EN driven stiffly, and interpolates the crossing (run of 2026-12-24 with the core and LO buffer extracted and the bias bank as a schematic, before the IF coupling started from its AC phasor). The
-ratings below lie under the least crossing of the three corners.
+EN driven stiffly, and interpolates the crossing (run of 2026-12-25 with the
+three leaves extracted). The ratings below lie under the least crossing of
+the three corners.
 
 .. list-table::
    :header-rows: 1
@@ -217,14 +224,14 @@ ratings below lie under the least crossing of the three corners.
      - ff_hot
      - Rating
    * - IF available power a tone at 1.5 V (dBm)
-     - -3.6
-     - -4.3
      - -2.8
+     - -3.7
+     - -3.0
      - -5 max
    * - LO available power at 1.5 V (dBm)
      - +8.0
-     - +7.8
-     - +7.5
+     - +7.9
+     - +7.1
      - +7 max
 
 3.4 Current density
@@ -520,7 +527,7 @@ Bench lodrive repeats tran's drive at LO powers from -9 dBm to +6 dBm in
 1.9 GHz at -3 dBm, with the RF at the LO frequency plus 100 MHz. ``make
 lodrive`` runs both at the three corners outside the sign-off. The plot
 gives conversion gain (solid) and LO leakage at the RF port (dashed) against
-LO frequency and LO power, and the largest Vce of the 71 HBT units against
+LO frequency and LO power, and the largest Vce of the 83 HBT units against
 LO power. Each lodrive figure is the worse of the 20 ohm and the stiff EN
 driver.
 
@@ -528,15 +535,15 @@ Gain (at least -3 dB, and -1 dB at tt), LO at the RF port (at most
 -25 dBm) and the largest Vce (at most 1.5 V) hold from -6 dBm to +6 dBm of
 LO at every corner, which is the characterised LO range of section 3.1. Its
 top lies 1 dB under the absolute maximum LO rating of +7 dBm. At -9 dBm the
-quad no longer switches fully and the gain falls under -3 dB. The other
-rows (S22, compression, intercept and the model's) are judged at -3 dBm
-only.
+quad no longer switches fully: the gain still meets -3 dB at every corner
+but falls to -1.13 dB at tt. The other rows (S22, compression, intercept
+and the model's) are judged at -3 dBm only.
 
 .. generated table lodrive
 
 .. Generated from the run below. Do not edit by hand.
 
-Run: make datasheet of 2026-12-24 on commit 849662f (signoff sim at tt, ss_cold and ff_hot), three leaves extracted, bench lodrive. Written by ``python3 -m upmix.tables``.
+Run: make datasheet of 2026-12-25 (signoff sim at tt, ss_cold and ff_hot), three leaves extracted, bench lodrive. Written by ``python3 -m upmix.tables``.
 
 .. list-table::
    :header-rows: 1
@@ -546,33 +553,33 @@ Run: make datasheet of 2026-12-24 on commit 849662f (signoff sim at tt, ss_cold 
      - ss_cold: gain, LO at RF, largest Vce
      - ff_hot: gain, LO at RF, largest Vce
    * - -9
-     - -3.08 dB, -57.2 dBm, 1.08 V
-     - -3.69 dB, -54.1 dBm, 1.07 V
-     - -3.21 dB, -58.6 dBm, 1.17 V
+     - -1.13 dB, -57.1 dBm, 1.06 V
+     - -0.58 dB, -54.1 dBm, 1.06 V
+     - -1.87 dB, -57.8 dBm, 1.17 V
    * - -6
-     - -0.24 dB, -53.6 dBm, 1.10 V
-     - -0.17 dB, -50.5 dBm, 1.10 V
-     - -0.68 dB, -55.6 dBm, 1.17 V
+     - +0.85 dB, -53.6 dBm, 1.07 V
+     - +1.58 dB, -50.6 dBm, 1.08 V
+     - +0.10 dB, -55.1 dBm, 1.17 V
    * - -3
-     - +1.66 dB, -49.7 dBm, 1.12 V
-     - +2.18 dB, -46.8 dBm, 1.12 V
-     - +1.05 dB, -52.5 dBm, 1.18 V
+     - +2.01 dB, -49.9 dBm, 1.08 V
+     - +2.72 dB, -47.0 dBm, 1.10 V
+     - +1.32 dB, -52.2 dBm, 1.18 V
    * - -0
-     - +2.54 dB, -45.8 dBm, 1.15 V
-     - +3.18 dB, -43.0 dBm, 1.18 V
-     - +1.93 dB, -49.1 dBm, 1.20 V
+     - +2.54 dB, -46.3 dBm, 1.15 V
+     - +3.21 dB, -43.5 dBm, 1.18 V
+     - +1.93 dB, -48.9 dBm, 1.21 V
    * - +3
-     - +2.90 dB, -42.2 dBm, 1.27 V
-     - +3.57 dB, -39.4 dBm, 1.29 V
-     - +2.30 dB, -45.5 dBm, 1.29 V
+     - +2.76 dB, -42.8 dBm, 1.27 V
+     - +3.42 dB, -40.2 dBm, 1.29 V
+     - +2.19 dB, -45.6 dBm, 1.32 V
    * - +6
-     - +3.06 dB, -38.8 dBm, 1.42 V
-     - +3.74 dB, -36.1 dBm, 1.43 V
-     - +2.47 dB, -42.2 dBm, 1.42 V
+     - +2.86 dB, -39.6 dBm, 1.42 V
+     - +3.52 dB, -37.0 dBm, 1.43 V
+     - +2.31 dB, -42.5 dBm, 1.45 V
    * - range where tran's rows hold
-     - -6 to +6 dBm
-     - -6 to +6 dBm
-     - -6 to +6 dBm
+     - -9 to +6 dBm
+     - -9 to +6 dBm
+     - -9 to +6 dBm
 
 .. end of generated table lodrive
 
@@ -594,12 +601,12 @@ Mismatch uses the kit's mismatch models with fixed seeds. Row
 lo_leak_mismatch of section 4 gives the worst of 20 samples at tt for the LO
 at the RF port, the figure that mismatch moves most. ``make mismatch`` runs
 200 samples at tt outside the sign-off. Its record, in the design note on LO
-leakage under mismatch, was made before the bias bank and the LO buffer were
-drawn and has not been rerun since: worst -30.7 dBm, none above -25 dBm,
-sigma 5.1 dB.
+leakage under mismatch, is from the run of 2026-12-25 with the three leaves
+extracted: worst -31.1 dBm, none above -25 dBm, sigma 5.3 dB.
 
-The Gm pair carries about 62 % of the mismatch power, found by running
-mismatch on one block at a time, which is why it has twelve units a side.
+In the first-cut cells the Gm pair carried about 62 % of the mismatch power,
+found by running mismatch on one block at a time, which is why it has
+twelve units a side.
 
 6. Enable behaviour
 ===================
@@ -663,7 +670,7 @@ pulling the quad bases (LOP) with 150 uA of DC, which leaves at least
 port into a noiseless 50 ohm load with the IF and LO ports terminated. Both
 states are run, and the worse is given. The figures are at 1.9 GHz with the
 three leaves extracted. No row uses bench noise, so the sign-off does not
-run it. They come from ``make datasheet`` of 2026-12-24 on the commit of the
+run it. They come from ``make datasheet`` of 2026-12-25 on the commit of the
 run named in section 4, which runs it with ``signoff sim`` at the three
 corners.
 
@@ -677,14 +684,14 @@ corners.
      - ff_hot
      - Unit
    * - Output noise density at 1.9 GHz, worse state
-     - 3.16
-     - 3.33
-     - 3.43
+     - 3.07
+     - 3.25
+     - 3.37
      - nV/rtHz
    * - The same, as power into 50 ohm
-     - -157.0
-     - -156.5
-     - -156.3
+     - -157.2
+     - -156.8
+     - -156.4
      - dBm/Hz
 
 The estimate omits noise folding. Noise ahead of the quad is carried to the
@@ -693,7 +700,7 @@ quad's own noise during the LO transitions and the noise that the real LO
 drive folds from its harmonics are not in it. It is an estimate, not a
 measured or simulated noise figure. The largest contributions at tt are the
 upper half of the OUTM load (9.1 %, it feeds the balun CE), the IF source
-and the on-chip IF termination (6.7 % and 6.2 %) and the two halves of the
+and the on-chip IF termination (6.7 % and 6.1 %) and the two halves of the
 OUTP load (4.2 % each).
 
 The kit's poly resistors were checked to make thermal noise in ``.noise``:
@@ -707,9 +714,10 @@ rsil at 5 um by 26.6 um and 10 um by 33.03 um (LO termination and R11), at
 
 The part is drawn as three leaf cells and their assembly, each by a short
 klayout.db script with the kit's npn13G2 cell for every unit and IHP's
-PCells for rppd, rsil, cap_cmim and ptap1. The quad is common-centroid within
-each collector and base group, and the 24 Gm units lie in two mirrored rows
-that share one centre, each beside its own emitter resistor. In the bias
+PCells for rppd, rsil, cap_cmim and ptap1. The quad lies in two rows, the
+upper one reversed and offset by half a column, so the six units of every
+device share one centre. The 24 Gm units lie in two mirrored rows that share
+one centre, each beside its own emitter resistor. In the bias
 bank the VB replicas flank the reference and the delta-Vbe cell is
 common-centroid. Every cell passes the kit's KLayout DRC deck and Magic and
 netgen LVS in its own configuration of the run named in section 4. The
@@ -724,8 +732,8 @@ widths and areas below are the drawn layout's, as printed by that run
      - Width by height
      - Area (signoff figure CELL.area_um2)
    * - core
-     - 348.7 um by 185.3 um
-     - 64625 um2 (0.065 mm2)
+     - 354.4 um by 185.3 um
+     - 65690 um2 (0.066 mm2)
    * - bias
      - 230.0 um by 148.8 um
      - 34217 um2 (0.034 mm2)
@@ -733,8 +741,8 @@ widths and areas below are the drawn layout's, as printed by that run
      - 134.0 um by 112.9 um
      - 15125 um2 (0.015 mm2)
    * - frieze_upmix, the whole part
-     - 538.7 um by 349.1 um
-     - 188047 um2 (0.188 mm2)
+     - 544.4 um by 349.1 um
+     - 190054 um2 (0.190 mm2)
 
 The area is reported without a limit. The whole part's LEF view (pins and
 obstructions, ``build/lef/frieze_upmix.lef``) passes signoff's lef check.

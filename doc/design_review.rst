@@ -35,10 +35,11 @@ and its cover.
      - 50 ohm LO termination tapped 39 + 11 ohm, gain of about 4 from a
        185 ohm load over 30 ohm unbypassed emitter resistance, about 0.18 V
        peak at the quad.
-     - Row vce at every corner, met (largest 1.43 V at ff_hot). The
-       crossing runs meet row vce at every crossing (largest 1.26 V at slow
-       and cold with 2.625 V); one of the project's compression targets
-       misses there and is listed as pending (design note on crossing runs).
+     - Row vce at every corner, met (largest 1.18 V at ff_hot). The
+       crossing runs meet row vce at every crossing (largest 1.20 V at slow
+       and cold with 2.625 V); the project's quad floor at -4 dBm of output
+       misses at slow models, 2.375 V and 85 C and is listed as pending
+       (design note on crossing runs).
    * - 2
      - A buffer biased from VB puts its emitter near 0.21 V and its DC Vce
        at 1.60 V to 1.81 V.
@@ -162,8 +163,8 @@ plan's review, in the same form.
      - medium
      - Mismatch run block by block: the Gm pair carries about 62 % of the
        mismatch power. Twelve Gm units a side.
-     - ``make mismatch`` (200 samples at tt): worst -30.7 dBm, none above
-       -25 dBm, spread 23.0 dB. Row
+     - ``make mismatch`` (200 samples at tt): worst -31.1 dBm, none above
+       -25 dBm, spread 22.5 dB. Row
        lo_leak_mismatch met. Design note on LO leakage under mismatch.
    * - 15
      - Vce extremes over a sweep that runs past compression are judged
@@ -252,13 +253,13 @@ table names, with the three leaves extracted.
      - Every bench that drives the IF starts each capacitor at its steady
        state, from an AC run at the IF tones and .ic on its source side.
        Design note on the IF coupling's steady state.
-     - ``make longrun``: the 320 ns to 330 ns window against 20 ns to 30 ns moved LO leakage by +0.009 dB at tt and -0.114 dB at ff_hot and every other tran figure by under 0.005 dB (run of 2026-12-24 with the core and LO buffer extracted and the bias bank as a schematic), within 0.2 dB, met.
+     - ``make longrun``: the 320 ns to 330 ns window against 20 ns to 30 ns moved LO leakage by -0.025 dB at tt and -0.154 dB at ff_hot and every other tran figure by under 0.005 dB (run of 2026-12-25 with the three leaves extracted), within 0.2 dB, met.
    * - 22
      - No absolute maximum drive was stated.
      - medium
      - IF and LO swept at every corner until the first HBT reaches 1.5 V;
        the datasheet rates them. Design note on absolute maximum drive.
-     - ``make absmax``: first HBT at 1.5 V with the IF at -3.6, -4.3 and -2.8 dBm a tone and the LO at +8.0, +7.8 and +7.5 dBm (tt, ss_cold, ff_hot), rated -5 dBm and +7 dBm.
+     - ``make absmax``: first HBT at 1.5 V with the IF at -2.8, -3.7 and -3.0 dBm a tone and the LO at +8.0, +7.9 and +7.1 dBm (tt, ss_cold, ff_hot), rated -5 dBm and +7 dBm.
    * - 23
      - A follower from EN for every EN-fed line sits under VLO's level, and
        the LO buffer and the balun lose half their current.
@@ -308,9 +309,9 @@ names, unless the row names a record.
        110 MHz over 100 ns), and the compression sweep, the enable and
        stab benches and the model bench's LO runs were shortened. Design
        note on sign-off time.
-     - Row oip3_transistors (10.7, 10.2 and 10.6 dBm at tt, ss_cold and
-       ff_hot, 0.07 to 0.09 dB under the 1 us record), met. ```make
-       twotone`` record in the design note, 200 ns within 0.03 dB of 1 us
+     - Row oip3_transistors (11.8, 12.0 and 11.4 dBm at tt, ss_cold and
+       ff_hot, 0.06 to 0.10 dB under the 1 us record), met. ``make
+       twotone`` record in the design note, 200 ns within 0.04 dB of 1 us
        at every corner. The clean-clone .ci/run of commit da4bd75 took
        1498 s of wall time and 147 CPU-minutes on 8 cores of the slower
        machine, met.
@@ -321,14 +322,16 @@ names, unless the row names a record.
      - medium
      - ngspice starts each VBIC unit with no temperature rise, and at 85 C
        its self-heating limiter hands the thermal node a NaN. A generated
-       nodeset of 0 on the 71 thermal nodes
+       nodeset of 0 on every unit's thermal node
        (benches/thermal_nodeset.inc) starts them at ambient in every deck
-       of the mixer that can take it. Design note on the operating-point
-       NaN.
+       of the mixer that can take it, and a generated nodeset of every net
+       of the part at its typical operating point
+       (benches/start_nodeset.inc) starts the circuit. Design note on the
+       operating-point NaN.
      - The posts refuse a log with the message, and ``make check`` reads
        the model and em benches' logs, passed. The operating point equals
        a settled transient at ff_hot within 1 uV. enable, bias_settle,
-       lo_peak and top_gain cannot take the nodeset (an ngspice crash on
+       lo_peak, top_gain and top_compress cannot take the nodesets (an ngspice crash on
        tf, and signoff's renaming of the flat cell's nodes) and stand in
        ``signoff/pending`` as operating_point_nan, open.
    * - 31
@@ -380,6 +383,12 @@ names, unless the row names a record.
      - low
      - Removed.
      - The tree.
+   * - 36
+     - At slow models and 85 C a quad unit reached 1.54 V with -4 dBm of
+       output.
+     - medium
+     - Six quad units a device in place of three.
+     - Row compression_vce_top (``make crossings``): 1.486 V at worst, met.
 
 6. Findings on the quadrature mode
 ==================================
@@ -406,10 +415,10 @@ table of the pair names.
      - medium
      - The quadrature mode's LO paths limit.
      - Rows ssb_suppression_lo_power (at least 30 dBc at LO -6 and 0 dBm)
-       and vce_lo_power on bench lopower, every corner: met, worst 40.7 dBc
+       and vce_lo_power on bench lopower, every corner: met, worst 43.7 dBc
        and 1.34 V at ff_hot, and met with the stiff EN driver in ``make
        iq-stiff`` (design note on the pair's benches). For the single
-       mixer, bench lodrive (datasheet section 4.2) gives -0.24 dB to
+       mixer, bench lodrive (datasheet section 4.2) gives +0.85 dB to
        +2.54 dB at tt over that range, with every tran row held from
        -6 dBm to +6 dBm.
    * - 24
@@ -421,9 +430,9 @@ table of the pair names.
        path (17 dB, design note on the pair's LO paths).
      - Rows ssb_suppression (LO at 1.7, 1.8 and 1.9 GHz, both EN drivers),
        ssb_suppression_lo_power and cg, every corner, and
-       ssb_suppression_mismatch over 20 samples at tt: met, worst 43.7 dBc,
-       40.7 dBc, +3.03 dB and 42.8 dBc. ``make iq-mismatch``: worst of 200
-       samples 40.0 dBc (design note on the pair's mismatch). The I and Q
+       ssb_suppression_mismatch over 20 samples at tt: met, worst 46.2 dBc,
+       43.7 dBc, +3.14 dB and 45.7 dBc. ``make iq-mismatch``: worst of 200
+       samples 41.7 dBc (design note on the pair's mismatch). The I and Q
        swings at the quads still differ by up to 0.82 dB, over the 0.1 dB
        aimed at (design note on the pair's LO paths).
    * - 25
@@ -436,8 +445,8 @@ table of the pair names.
        feeds decoupled locally.
      - Rows vce, vce_lo_power and lo_leak (at most -35 dBm) of frieze_iq,
        every corner, with the package in the bench; lo_leak_mismatch over
-       20 samples at tt: met, worst 1.34 V, -44.2 dBm at ss_cold and
-       -35.8 dBm over the samples.
+       20 samples at tt: met, worst 1.34 V, -47.2 dBm at ss_cold and
+       -36.1 dBm over the samples.
    * - 26
      - A second Gm pair and a second buffer of today's kind leave no power
        for limiting under the 100 mW row.
@@ -453,4 +462,4 @@ table of the pair names.
      - The EN follower of finding 23, and in bias_iq a second helper on a
        follower of its own (design note on the pair's enable settling).
      - Row enable_settling of frieze_iq (four 1 nF capacitors, both EN
-       drivers), every corner: met, worst 741 ns at ss_cold.
+       drivers), every corner: met, worst 739 ns at ss_cold.

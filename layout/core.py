@@ -57,10 +57,11 @@ SIZES = {
 # centre in x and y.
 GM_ROWS = ["PMMPPMMPPMMP", "MPPMMPPMMPPM"]
 
-# Quad device by column. Three units cannot share one centre, so xq1 and xq2
-# (on CP) share a centroid 1/6 column right of the middle, and xq3 and xq4 (on
-# CM) one 1/6 column left of it. Each collector and base group is centred.
-QUAD_ORDER = "143242313214"
+# Quad device by column, lower row then upper row. The upper row is the lower
+# one reversed and stands half a column to the right, so its straps pass
+# between the lower units. All six units of every device then share one
+# centroid, a quarter column right of the lower row's middle.
+QUAD_ROWS = ["143242313214", "412313242341"]
 QUAD_NETS = {
     # device  collector  base    emitter
     "1":     ("OUTP",    "LOP",  "CP"),
@@ -150,13 +151,14 @@ npn = NPN.dbbox()
 big_cap = device("xgc.xclm1").dbbox()
 small_cap = device("xbal.xccp").dbbox()
 bias_res = device("xbal.xrbef").dbbox()
-# Core columns: one quad unit over two Gm units and their emitter resistors
+# Core columns: two Gm units and their emitter resistors under each quad unit
 left = 2 * device("xgc.xrtp").dbbox().width() + SPACE
 x_core = left + 2 * SPACE
 degeneration = device("xgc.xrgp1")
 column = npn.width() + SPACE + degeneration.dbbox().width()
-columns = [x_core + k * (column + 2 * SPACE) for k in range(len(QUAD_ORDER))]
-x_right = columns[-1] + column
+pitch = column + 2 * SPACE
+columns = [x_core + k * pitch for k in range(len(GM_ROWS[0]))]
+x_right = columns[-1] + column + pitch / 2
 
 # Emitter resistors hang below their units, with the upper end at emitter height
 emitter = shapes(NPN, "Metal2.pin")[0]
@@ -188,7 +190,7 @@ cm = core.bus("Metal2", SIDE, x_core, x_right)
 cp = core.bus("Metal2", SIDE, x_core, x_right)
 lom = core.bus("Metal2", SIGNAL, SPACE, x_right)
 lop = core.bus("Metal2", SIGNAL, 0.0, x_right)
-quad_bottom = core.row(npn.height())
+quad_bottoms = [core.row(npn.height()) for _ in QUAD_ROWS]
 outp = core.bus("Metal2", SIDE, x_core, x_outp + PAD)
 outm = core.bus("Metal2", SIDE, x_core, x_right)
 vcc = core.bus("Metal2", SUPPLY, x_core, x_right)
@@ -224,13 +226,14 @@ for bottom, order, flipped in zip(gm_bottoms, GM_ROWS, (False, True)):
         sheet.record_wire(f"gm{side.lower()}{count[side]}_vee", "Metal1", ground.left - 0.3, y,
                           ground.right + 0.3, y, GM_UNITS[side])
 
-# Quad, centred over the Gm columns
-for x, number in zip(columns, QUAD_ORDER):
-    unit = Unit(sheet, x + (column - npn.width()) / 2, quad_bottom)
-    collector, base, emitter = (buses[net] for net in QUAD_NETS[number])
-    land(strap("Metal1", unit.collector, collector.center().y), collector, "Metal1", "Metal2")
-    land(strap("Metal1", unit.base, base.center().y), base, "Metal1", "Metal2")
-    land(unit.strap_emitter(emitter), emitter, "Metal2", "Metal3")
+# Quad rows, the lower one centred over the Gm columns
+for row, (bottom, order) in enumerate(zip(quad_bottoms, QUAD_ROWS)):
+    for x, number in zip(columns, order):
+        unit = Unit(sheet, x + row * pitch / 2 + (column - npn.width()) / 2, bottom)
+        collector, base, emitter = (buses[net] for net in QUAD_NETS[number])
+        land(strap("Metal1", unit.collector, collector.center().y), collector, "Metal1", "Metal2")
+        land(strap("Metal1", unit.base, base.center().y), base, "Metal1", "Metal2")
+        land(unit.strap_emitter(emitter), emitter, "Metal2", "Metal3")
 
 # Loads, lower ends on Metal3 straps down to their buses
 cells = [device(name) for name, *_ in LOADS]

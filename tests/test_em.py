@@ -306,6 +306,7 @@ def bench_files(tmp_path, monkeypatch, block=BLOCK):
     (tmp_path / "cells.spice").write_text(block)
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "thermal_nodeset.inc").write_text("* the test block has no HBT\n")
+    (tmp_path / "benches" / "start_nodeset.inc").write_text("* the test block is not started\n")
     (tmp_path / "header.spice").write_text(f".lib {MODELS}/cornerRES.lib res_typ\n.temp 27\n")
     (tmp_path / "init").mkdir()
     (tmp_path / "init" / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")

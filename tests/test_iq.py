@@ -276,9 +276,9 @@ def test_stab_without_the_stiff_loop_fails(tmp_path, capsys):
 # ============================================================================
 
 def test_core_units_of_both_groups():
-    # Twelve quad and 24 Gm units a group sit on CP and CM
+    # 24 quad and 24 Gm units a group sit on CP and CM
     units = iq.post.netlist.read_units(iq.UNITS_CSV)
     core = {unit.unit for unit in units
             if iq.CORE_NET.search(unit.collector) or iq.CORE_NET.search(unit.emitter)}
     assert len(core) == iq.CORE_UNITS
-    assert sum(".xgci." in name for name in core) == sum(".xgcq." in name for name in core) == 36
+    assert sum(".xgci." in name for name in core) == sum(".xgcq." in name for name in core) == 48

@@ -10,6 +10,7 @@ import pytest
 
 from upmix import characterise, noise
 from upmix.characterise import SimulationError
+from upmix.wrdata import read_printed
 
 BOLTZMANN = 1.380649e-23
 
@@ -38,15 +39,27 @@ xcore vcc vee lop core
 xq1a outp lop xgc_cp vee npn13G2 Nx=1
 xq1b outp lop xgc_cp vee npn13G2 Nx=1
 xq1c outp lop xgc_cp vee npn13G2 Nx=1
+xq1d outp lop xgc_cp vee npn13G2 Nx=1
+xq1e outp lop xgc_cp vee npn13G2 Nx=1
+xq1f outp lop xgc_cp vee npn13G2 Nx=1
 xq2a outm lom xgc_cp vee npn13G2 Nx=1
 xq2b outm lom xgc_cp vee npn13G2 Nx=1
 xq2c outm lom xgc_cp vee npn13G2 Nx=1
+xq2d outm lom xgc_cp vee npn13G2 Nx=1
+xq2e outm lom xgc_cp vee npn13G2 Nx=1
+xq2f outm lom xgc_cp vee npn13G2 Nx=1
 xq3a outp lom xgc_cm vee npn13G2 Nx=1
 xq3b outp lom xgc_cm vee npn13G2 Nx=1
 xq3c outp lom xgc_cm vee npn13G2 Nx=1
+xq3d outp lom xgc_cm vee npn13G2 Nx=1
+xq3e outp lom xgc_cm vee npn13G2 Nx=1
+xq3f outp lom xgc_cm vee npn13G2 Nx=1
 xq4a outm lop xgc_cm vee npn13G2 Nx=1
 xq4b outm lop xgc_cm vee npn13G2 Nx=1
 xq4c outm lop xgc_cm vee npn13G2 Nx=1
+xq4d outm lop xgc_cm vee npn13G2 Nx=1
+xq4e outm lop xgc_cm vee npn13G2 Nx=1
+xq4f outm lop xgc_cm vee npn13G2 Nx=1
 xgp xgc_cp ifp egp vee npn13G2 Nx=1
 xgm xgc_cm ifm egm vee npn13G2 Nx=1
 xr1 vcc outp vee rppd w=4e-6 l=1.425e-6
@@ -54,8 +67,8 @@ xr1 vcc outp vee rppd w=4e-6 l=1.425e-6
 """
 
 # Quad units by pair, the LOP-driven device first
-PAIRS = {"cp": (["xq1a", "xq1b", "xq1c"], ["xq2a", "xq2b", "xq2c"]),
-         "cm": (["xq4a", "xq4b", "xq4c"], ["xq3a", "xq3b", "xq3c"])}
+PAIRS = {"cp": ([f"xq1{unit}" for unit in "abcdef"], [f"xq2{unit}" for unit in "abcdef"]),
+         "cm": ([f"xq4{unit}" for unit in "abcdef"], [f"xq3{unit}" for unit in "abcdef"])}
 
 # Shares of the output noise power at 1.9 GHz, by ngspice device
 SHARES = {"n.{board}.xdut.xcore.xr1.nr1": 0.5,
@@ -316,7 +329,7 @@ def test_kit_resistors_make_thermal_noise(tmp_path, temp_c):
         characterise.run_ngspice(resistor_deck(library, temp_c), tmp_path, "resistors")
     except SimulationError as error:
         pytest.fail(str(error))
-    values = noise.read_printed(tmp_path / "resistors.txt")
+    values = read_printed(tmp_path / "resistors.txt")
 
     kelvin = temp_c + 273.15
     for name in RESISTORS:

@@ -477,14 +477,19 @@ def test_gain_bench_is_exempt_from_the_nan(tmp_path, capsys):
 # compress
 # ============================================================================
 
+def use_core_units(folder, monkeypatch, attribute, prefix, emitter):
+    """48 units on one common emitter, listed where the post reads them."""
+    units = folder / f"{attribute.lower()}.csv"
+    rows = [f"{prefix}q{k},c{k},{emitter}" for k in range(post.CORE_UNITS)]
+    units.write_text("unit,collector,emitter\n" + "\n".join(rows) + "\n")
+    monkeypatch.setattr(post, attribute, units)
+    monkeypatch.setattr(post, "_simulated_units", lambda folder: post.CORE_UNITS)
+    return folder
+
+
 @pytest.fixture
 def core_units(tmp_path, monkeypatch):
-    units = tmp_path / "units.csv"
-    rows = [f"xdut.xcore.q{k},c{k},xdut.xcore.xgc_cp" for k in range(36)]
-    units.write_text("unit,collector,emitter\n" + "\n".join(rows) + "\n")
-    monkeypatch.setattr(post, "UNITS_CSV", units)
-    monkeypatch.setattr(post, "_simulated_units", lambda folder: 36)
-    return tmp_path
+    return use_core_units(tmp_path, monkeypatch, "UNITS_CSV", "xdut.xcore.", "xdut.xcore.xgc_cp")
 
 
 def write_compress(folder, limit_volts):
@@ -500,9 +505,9 @@ def write_compress(folder, limit_volts):
         write_columns(folder / f"compress_{step}.txt", ["time", "v(rf)", "v(sifp)"],
                       [time, rf, source])
         # unit 0 rises with drive, the others hold 0.6 V over the common emitter
-        vce = [np.full_like(time, 1.0 + 0.01 * step)] + [np.full_like(time, 0.6)] * 35
+        vce = [np.full_like(time, 1.0 + 0.01 * step)] + [np.full_like(time, 0.6)] * 47
         write_columns(folder / f"compress_vce_{step}.txt",
-                      ["time", "v(xdut.xcore.xgc_cp)"] + [f"v(c{k})" for k in range(36)],
+                      ["time", "v(xdut.xcore.xgc_cp)"] + [f"v(c{k})" for k in range(48)],
                       [time, np.zeros_like(time), *vce])
 
 
@@ -538,3 +543,76 @@ def test_compress_below_minus_4_dbm_gives_no_vce_there(core_units, capsys):
     assert "op1db_dbm" in figures
     assert max(figures[f"pout_dbm_{step}"] for step in range(15)) < -4
     assert "vce_max_m4_v" not in figures and "vce_min_core_m4_v" not in figures
+
+
+# ============================================================================
+# topcompress
+# ============================================================================
+
+TOP_DRIVES = (-8, -7, -6, -5, -4, -3, -2)
+
+
+@pytest.fixture
+def top_units(tmp_path, monkeypatch):
+    return use_core_units(tmp_path, monkeypatch, "TOP_UNITS_CSV", "xdut.", "xdut.xcore_xgc_cm")
+
+
+def write_top_sweep(folder, gain_db=2.0, drives=TOP_DRIVES, high_first=True):
+    """A linear sweep: unit 0 follows the drive, one unit holds 1.3 V, one 0.5 V."""
+    time = np.arange(0, 20.001e-9, 2e-12)
+    for step, drive in enumerate(drives):
+        emf = math.sqrt(8 * 100 * 1e-3 * 10 ** (drive / 10))
+        peak = math.sqrt(2 * 50 * 1e-3 * 10 ** ((drive + gain_db) / 10))
+        rf = peak * np.cos(2 * math.pi * post.F_RF * time)
+        source = emf / 2 * np.sin(2 * math.pi * post.F_IF * time)
+        write_columns(folder / f"compress_{step}.txt", ["time", "v(rf)", "v(sifp)"],
+                      [time, rf, source])
+        rising = np.full_like(time, 1.4 + 0.02 * drive)
+        held = [np.full_like(time, 1.3), np.full_like(time, 0.5)] + [np.full_like(time, 0.7)] * 45
+        vce = [rising] + (held if high_first else held[::-1])
+        write_columns(folder / f"compress_vce_{step}.txt",
+                      ["time", "v(xdut.xcore_xgc_cm)"] + [f"v(c{k})" for k in range(48)],
+                      [time, np.zeros_like(time), *vce])
+
+
+@pytest.mark.parametrize("high_first", [True, False])
+def test_topcompress_reads_the_drive_and_vce_at_minus_4_dbm(top_units, capsys, high_first):
+    write_top_sweep(top_units, high_first=high_first)
+    status, figures = run("topcompress", top_units, capsys)
+    assert status == 0
+    assert figures["pin_m4_dbm"] == pytest.approx(-6.0, abs=0.02)
+    assert figures["vce_max_m4_v"] == pytest.approx(1.30, abs=1e-3)
+    assert figures["vce_min_core_m4_v"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_topcompress_follows_the_rising_unit(top_units, capsys):
+    # at 1 dB of loss -4 dBm of output needs -3 dBm of drive, where unit 0 is highest
+    write_top_sweep(top_units, gain_db=-1.0)
+    status, figures = run("topcompress", top_units, capsys)
+    assert status == 0
+    assert figures["pin_m4_dbm"] == pytest.approx(-3.0, abs=0.02)
+    assert figures["vce_max_m4_v"] == pytest.approx(1.34, abs=1e-3)
+
+
+def test_topcompress_without_minus_4_dbm_fails(top_units, capsys):
+    write_top_sweep(top_units, gain_db=-3.0)
+    status, figures = run("topcompress", top_units, capsys)
+    assert status == 1
+    assert figures == {}
+
+
+def test_topcompress_with_a_step_missing_fails(top_units, capsys):
+    write_top_sweep(top_units)
+    (top_units / "compress_vce_3.txt").unlink()
+    status, figures = run("topcompress", top_units, capsys)
+    assert status == 1
+    assert figures == {}
+
+
+def test_topcompress_with_a_garbled_record_fails(top_units, capsys):
+    write_top_sweep(top_units)
+    path = top_units / "compress_2.txt"
+    path.write_text(path.read_text().replace("e-", "x-", 5))
+    status, figures = run("topcompress", top_units, capsys)
+    assert status == 1
+    assert figures == {}

@@ -27,7 +27,7 @@ LO_POWER_STEPS = ((1.8e9, -6.0), (1.8e9, 0.0))
 
 # Quad and Gm units of both groups sit on the common emitters CP and CM
 CORE_NET   = re.compile(r"xgc[iq][._]c[pm]$")
-CORE_UNITS = 72
+CORE_UNITS = 2 * post.CORE_UNITS
 
 # Bias lines of the pair, under the top cell's one instance
 LINES      = ("vb", "vlo", "vce", "vlob", "vef", "vlq")

@@ -12,7 +12,7 @@ import numpy as np
 
 from upmix import netlist
 from upmix.post import CORE_NET, F_RF, R_LOAD, Figures
-from upmix.wrdata import read_wrdata
+from upmix.wrdata import read_printed, read_wrdata
 
 # ============================================================================
 # Bench constants
@@ -21,7 +21,7 @@ from upmix.wrdata import read_wrdata
 STATES       = {"up": "xup", "down": "xdown"}
 OP_FILE      = "noise_op.txt"
 IC_PROBE     = "@q.{unit}.qnpn13g2[ic]"
-QUAD_UNITS   = 12
+QUAD_UNITS   = 24
 QUAD_SHARE   = 0.99
 CONTRIBUTORS = 5
 
@@ -37,37 +37,6 @@ def spectrum_file(state):
 
 def parts_file(state):
     return f"noise_parts_{state}.txt"
-
-
-# ============================================================================
-# Readers
-# ============================================================================
-
-def read_printed(path):
-    """Read 'name = value' lines written by ngspice print into a dict."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such file")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        name, equals, text = line.rpartition(" = ")
-        name = name.strip()
-        if not equals or not name:
-            raise ValueError(f"{path}:{number}: not a 'name = value' line: {line.strip()!r}")
-        try:
-            value = float(text)
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{path}:{number}: NaN or inf in {line.strip()!r}")
-        if name in values:
-            raise ValueError(f"{path}:{number}: {name} printed twice")
-        values[name] = value
-    if not values:
-        raise ValueError(f"{path}: empty file")
-    return values
 
 
 # ============================================================================

@@ -25,6 +25,7 @@ P_IF_DBM   = -20.0
 WINDOW     = (20e-9, 30e-9)
 R_LOAD     = 50.0
 UNITS_CSV  = Path("benches/vce_units.csv")
+TOP_UNITS_CSV = Path("benches/top_vce_units.csv")
 
 # The compression sweep reads 10 to 20 ns: with the coupling capacitors
 # started at their steady state its figures lie within 0.02 dB and 1 mV of
@@ -34,8 +35,10 @@ UNITS_CSV  = Path("benches/vce_units.csv")
 COMPRESS_WINDOW = (10e-9, 20e-9)
 OUTPUT_AT_DBM = -4.0
 # Quad and Gm units are the ones on the quad's common emitters CP and CM,
-# which keep their names in the schematic and the extracted core alike
+# which keep their names in the schematic and the extracted core alike:
+# 24 Gm units and 24 quad units
 CORE_NET   = re.compile(r"xgc[._]c[pm]$")
+CORE_UNITS = 48
 
 # The specification's tones over 1 us, a record outside CI, and the sign-off's
 # short run with every product on a 5 MHz grid. The empty bins hold no product
@@ -188,9 +191,8 @@ def _available_dbm(time, source, window=WINDOW):
     return 10 * np.log10(emf ** 2 / (8 * 2 * R_LOAD) / 1e-3)
 
 
-def compress(folder, vdd, figures, units_csv=None, core_net=CORE_NET, core_count=36,
-             source="v(sifp)"):
-    units_csv = units_csv or UNITS_CSV
+def _compress_steps(folder, units_csv, core_net, core_count, source):
+    """Drive, output and the Vce extremes of each step of a drive sweep."""
     steps = sorted(int(path.stem.split("_")[1]) for path in folder.glob("compress_[0-9]*.txt"))
     if steps != list(range(len(steps))) or len(steps) < 3:
         raise ValueError(f"compression steps {steps} are not 0 to N with N of at least 2")
@@ -216,8 +218,14 @@ def compress(folder, vdd, figures, units_csv=None, core_net=CORE_NET, core_count
         inside = (vce_time >= COMPRESS_WINDOW[0]) & (vce_time <= COMPRESS_WINDOW[1])
         highest.append(max(trace[inside].max() for trace in check.traces.values()))
         lowest.append(min(check.traces[unit][inside].min() for unit in core_units))
+    return drive, output, highest, lowest
 
-    for step in steps:
+
+def compress(folder, vdd, figures, units_csv=None, core_net=CORE_NET, core_count=CORE_UNITS,
+             source="v(sifp)"):
+    drive, output, highest, lowest = _compress_steps(folder, units_csv or UNITS_CSV, core_net,
+                                                     core_count, source)
+    for step in range(len(drive)):
         figures.add(f"pin_dbm_{step}", drive[step])
         figures.add(f"pout_dbm_{step}", output[step])
         figures.add(f"gain_db_{step}", output[step] - drive[step])
@@ -238,6 +246,22 @@ def compress(folder, vdd, figures, units_csv=None, core_net=CORE_NET, core_count
         figures.note(f"output at most {max(output):.2f} dBm, no Vce at {OUTPUT_AT_DBM:g} dBm")
     figures.add("vce_max_sweep_v", max(highest))
     figures.add("vce_min_core_sweep_v", min(lowest))
+
+
+def topcompress(folder, vdd, figures):
+    """Vce extremes at -4 dBm of output from a short drive sweep around it.
+
+    The sweep need not reach compression, so no compression point is given;
+    an output range that does not bracket -4 dBm gives no figure.
+    """
+    drive, output, highest, lowest = _compress_steps(folder, TOP_UNITS_CSV, CORE_NET,
+                                                     CORE_UNITS, "v(sifp)")
+    for step in range(len(drive)):
+        figures.add(f"pin_dbm_{step}", drive[step])
+        figures.add(f"pout_dbm_{step}", output[step])
+    figures.add("pin_m4_dbm", measure.at_output(output, drive, OUTPUT_AT_DBM))
+    figures.add("vce_max_m4_v", measure.at_output(output, highest, OUTPUT_AT_DBM))
+    figures.add("vce_min_core_m4_v", measure.at_output(output, lowest, OUTPUT_AT_DBM))
 
 
 def products(path, tones, window, empty):
@@ -498,7 +522,7 @@ def lodrive(folder, vdd, figures):
 BENCHES = {"tran": tran, "gain": gain, "compress": compress, "twotone": twotone, "s22": s22,
            "stab": stab, "enable": enable, "losweep": losweep, "absmax": absmax,
            "tranlong": tranlong, "twotonelong": twotonelong,
-           "lodrive": lodrive}
+           "lodrive": lodrive, "topcompress": topcompress}
 
 
 # Benches whose run log may report the thermal NaN. enable holds units with no
@@ -509,7 +533,7 @@ BENCHES = {"tran": tran, "gain": gain, "compress": compress, "twotone": twotone,
 # operating-point NaN). compress also runs the planted Gm degeneration fault,
 # whose faulted core takes the NaN at 85 C, so make check reads the sign-off's
 # own compress logs instead.
-NAN_EXEMPT = {"enable", "gain", "compress"}
+NAN_EXEMPT = {"enable", "gain", "compress", "topcompress"}
 
 
 def run(benches, nan_exempt, prog, argv=None):

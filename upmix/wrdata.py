@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# wrdata.py    ngspice wrdata ASCII reader
+# wrdata.py    ngspice wrdata and print readers
 # ----------------------------------------------------------------------------
 
 import math
@@ -69,3 +69,30 @@ def read_wrdata(path, names):
     for name in names:
         columns[name] = table[:, header.index(name)]
     return columns
+
+
+def read_printed(path):
+    """Read 'name = value' lines written by ngspice print into a dict."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, text = line.rpartition(" = ")
+        name = name.strip()
+        if not equals or not name:
+            raise ValueError(f"{path}:{number}: not a 'name = value' line: {line.strip()!r}")
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path}:{number}: NaN or inf in {line.strip()!r}")
+        if name in values:
+            raise ValueError(f"{path}:{number}: {name} printed twice")
+        values[name] = value
+    if not values:
+        raise ValueError(f"{path}: empty file")
+    return values

@@ -19,7 +19,7 @@ to 85 C.
               VCC                                      VCC             VCC
                |                                        |               |
  LO ─┬─[39R]─┬─[Cin]─► lo_buffer ─[Cout]─ LOP ─►┌──────────────┐ 2 x RL/2   [Rcef]─┤10 pF
-     │      [11R]      (CE, RC=185R)            │ quad 4 x 3   │─ OUTP ─[Cc]──► EF x8 ── R11 ──┐
+     │      [11R]      (CE, RC=185R)            │ quad 4 x 6   │─ OUTP ─[Cc]──► EF x8 ── R11 ──┐
    VEELO   VEELO              VLOB ─[2k]─ LOP,  │ (LOM, 10 pF) │─ OUTMT ─[Cc]─► CE x8 ─────────┼─[Cout]── RF
  IFP ─┬─────────────────────────────── LOM ────►│ Gm 2 x 12    │                   R12          │  50 ohm
  IFM ─┼────────────────────────────────────────►└──────────────┘                   VEE
@@ -36,7 +36,7 @@ their assembly.
 |-------|------|----------|
 | bias | `cells/bias.sp` | reference QR with beta-helper QH driving VB, an EN follower of three units that feeds QH's collector and the IREF pull-down, replica lines VLO and VCE, the quad base level VLOB sunk by VB replicas and a delta-Vbe sink, the EF base level VEF 0.32 V under VCC, a 19 kohm EN pin pull-down and VB bleed |
 | lo_buffer | `cells/lo_buffer.sp` | tapped 39 + 11 ohm LO termination returned to VEELO, 2 pF coupling, common-emitter stage of four units at 4.7 mA with a 10 pF emitter bypass in two instances, 2 pF output coupling |
-| gilbert_core | `cells/gilbert_core.sp` | Gm pair of twelve units a side at 0.235 mA with own 560 ohm emitter resistors, quad of four devices of three units biased from VLOB, split 220 ohm loads |
+| gilbert_core | `cells/gilbert_core.sp` | Gm pair of twelve units a side at 0.235 mA with own 560 ohm emitter resistors, quad of four devices of six units biased from VLOB, split 220 ohm loads |
 | balun | `cells/balun.sp` | EF and CE of eight units each at 10 mA, 32 ohm EF collector resistor decoupled by 10 pF, R11 24 ohm and R12 15.6 ohm of 18 um rsil, 10 pF output DC block |
 | core | `cells/core.sp` | the drawn cell: gilbert_core and balun |
 | frieze_upmix | `cells/frieze_upmix.sp` | top cell: bias, lo_buffer, core and 40 pF of supply decoupling in eight instances |
@@ -144,8 +144,8 @@ which takes 12 to 32 minutes a corner on the extracted leaves. The sign-off
 row oip3_transistors therefore reads the model bench's own transistor
 two-tone, with tones at 90 and 110 MHz whose products all lie on a 10 MHz
 grid, over a 100 ns window. In the run that the results table names it
-reads 0.07 to 0.09 dB under the 1 us record of `make twotone` of
-2026-12-24, both on the transistors with the three leaves extracted.
+reads 0.06 to 0.10 dB under the 1 us record of `make twotone` of
+2026-12-25, both on the transistors with the three leaves extracted.
 `make twotone` runs the 1 us bench and a 200 ns one at 95 and 105 MHz at the
 three corners outside CI, and the design note on the two-tone window
 records them side by side with the CI row's figure. Every two-tone bench
@@ -154,9 +154,9 @@ refuses a product within 10 dB of the numerical floor of its window.
 ### 3.2 Mismatch
 
 `make mismatch` runs the tran bench with 200 mismatch samples at tt outside
-CI. Its record is in the design note on LO leakage under mismatch. The Gm
-pair carries about 62 % of the mismatch power, which is why it has twelve
-units a side.
+CI. Its record is in the design note on LO leakage under mismatch. In the
+first-cut cells the Gm pair carried about 62 % of the mismatch power, which
+is why it has twelve units a side.
 
 ### 3.3 Disabled state and turn-on
 
@@ -193,11 +193,10 @@ coupling capacitors.
 ### 3.4 Open items
 
 `signoff/pending` holds the rows that are not met, each with its reason and
-best figure. The target of the project's
-own at the res_fast_hbt_slow crossing (output 1 dB compression on the
-transistors at least -2.5 dBm) misses there, as the design note on crossing
-runs records. That figure still lies above the specification's -4 dBm, which
-is judged on the model at the three locked corners.
+best figure. Of the crossings that `make crossings` runs, the project's own
+quad floor (at least 0.3 V with -4 dBm of output) misses at slow models,
+2.375 V and 85 C, where it reads 0.285 V on the whole part extracted, as the
+design note on crossing runs records.
 
 ## 4. Quadrature mode
 
@@ -302,10 +301,10 @@ the GDS against the current-density bench's ff_hot currents.
 
 | Cell | Script | Size | Matching and notes |
 |------|--------|------|--------------------|
-| core | `layout/core.py` | 348.7 um x 185.3 um | quad common-centroid within each collector and base group, 24 Gm units in two mirrored rows sharing one centre, each beside its own emitter resistor, load halves interleaved |
+| core | `layout/core.py` | 354.4 um x 185.3 um | quad in two rows, the upper one reversed and offset by half a column, so the six units of every device share one centre; 24 Gm units in two mirrored rows sharing one centre, each beside its own emitter resistor, load halves interleaved |
 | bias | `layout/bias.py` | 230.0 um x 148.8 um | every unit in one row in one orientation, the VB replicas on both sides of the reference QR with their emitter resistors drawn alike, the delta-Vbe cell common-centroid (four units around the diode) |
 | lo_buffer | `layout/lo_buffer.py` | 134.0 um x 112.9 um | four CE units side by side on one emitter strap, the emitter network and its two bypass capacitors on VEELO, kept apart from VEE |
-| frieze_upmix | `layout/frieze_upmix.py` | 538.7 um x 349.1 um | the three leaves, the eight decoupling capacitors and straight straps between them, every port labelled on top metal at the cell's edge, and a LEF view |
+| frieze_upmix | `layout/frieze_upmix.py` | 544.4 um x 349.1 um | the three leaves, the eight decoupling capacitors and straight straps between them, every port labelled on top metal at the cell's edge, and a LEF view |
 
 `make layout` builds the GDS in `build/gds/` and the LEF in `build/lef/`,
 which are never committed; `make pictures` draws `doc/*_layout.png`.
@@ -368,7 +367,9 @@ lodrive` (tran's figures at LO powers from -9 to +6 dBm and LO frequencies
 from 1.7 to 1.9 GHz, the datasheet's LO drive table and plot), `make
 mismatch` (200 samples at tt), `make crossings` (each bench at the crossings
 of the supply, temperature and process ranges, configuration
-`signoff/crossings/frieze_upmix_crossings.toml`), `make absmax` (the IF and
+`signoff/crossings/frieze_upmix_crossings.toml`, and the largest and
+smallest Vce with the output at -4 dBm on the whole part extracted at every
+crossing of the slow and fast models, `signoff/crossings/top_crossings.toml`), `make absmax` (the IF and
 LO drive at which the first HBT reaches 1.5 V, design note on absolute
 maximum drive), `make longrun` (tran's figures 300 ns after its window,
 design note on the IF coupling's steady state) and `make em` (the
@@ -388,7 +389,7 @@ runs `make typical` on the clean clone before anything else is built, then
 | Path | Contents |
 |------|----------|
 | `cells/` | hand-written subcircuits and the top cell's xschem symbol |
-| `benches/` | ngspice decks (tran, s22, stab, compress, twotone, twotone_long, enable, losweep, lodrive, noise, absmax, tran_long, and the leaves' own lo_peak, bias_settle and top_gain), the model bench's decks in `benches/model/`, the quadrature pair's decks in `benches/iq/` and the generated Vce probe lists |
+| `benches/` | ngspice decks (tran, s22, stab, compress, twotone, twotone_long, enable, losweep, lodrive, noise, absmax, tran_long, start_op, the leaves' own lo_peak, bias_settle and top_gain, and top_compress on the whole part), the model bench's decks in `benches/model/`, the quadrature pair's decks in `benches/iq/`, and the generated Vce probe lists and operating-point nodesets |
 | `models/` | the Verilog-A behavioural model |
 | `layout/` | one layout script a drawn cell and their shared placement helpers |
 | `upmix/` | characterisation, measurement, netlist, rule, current-density bench, model fit, model bench, datasheet plot, results table, run log and bench post-processing code |

@@ -9,14 +9,19 @@ Nothing stated how much drive the part survives. The 1.5 V row holds up to
 tone from -20 dBm to +14 dBm with the LO at -3 dBm, and the LO power from
 -3 dBm to +18 dBm with the IF at -20 dBm a tone. At each step it takes the
 largest Vce of every unit over a 30 ns run, and it interpolates the drive at
-which the first unit reaches 1.5 V. The run of 2026-12-24 (extracted core and
-LO buffer, schematic bias bank) gave:
+which the first unit reaches 1.5 V. The run of 2026-12-25 (three leaves
+extracted, quad of six units a device) gave:
 
 | Corner  | IF a tone | First unit over 1.5 V | LO       | First unit over 1.5 V |
 |---------|-----------|-----------------------|----------|-----------------------|
-| tt      | -3.6 dBm  | quad, OUTM to CM      | +8.0 dBm | LO buffer             |
-| ss_cold | -4.3 dBm  | quad, OUTM to CM      | +7.8 dBm | LO buffer             |
-| ff_hot  | -2.8 dBm  | balun CE              | +7.5 dBm | Gm, CM to its emitter |
+| tt      | -2.8 dBm  | balun EF              | +8.0 dBm | LO buffer             |
+| ss_cold | -3.7 dBm  | balun EF              | +7.9 dBm | LO buffer             |
+| ff_hot  | -3.0 dBm  | balun CE              | +7.1 dBm | Gm, CM to its emitter |
+
+The run of 2026-12-24, with the quad of three units, the core and LO buffer
+extracted and the bias bank as a schematic, had put the first unit over
+1.5 V at -3.6, -4.3 and -2.8 dBm of IF (the quad at tt and ss_cold) and at
++8.0, +7.8 and +7.5 dBm of LO.
 
 The datasheet therefore rates the IF at -5 dBm available a tone and the LO
 at +7 dBm, each with the other at its acceptance drive. Both lie above the

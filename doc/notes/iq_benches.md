@@ -49,18 +49,17 @@ sim ... --at ren=1e-3`), and its record is below.
   record is 1.2 us long, for a slowest line settled by 0.75 us.
 
 ## Record with the stiff EN driver
-`make iq-stiff` on 2026-12-25 (schematic, with the pre-gain's emitter
-resistor widened as in the design note on current density in the pair,
-which moved each figure below by under 0.003), beside the same benches with the
-20 ohm driver in the signoff run of frieze_iq of the same day:
+`make iq-stiff` of 2026-12-25 (schematic, quad of six units a device),
+beside the same benches with the 20 ohm driver in the signoff run of
+frieze_iq on the same tree:
 
 | Corner | Output 1 dB compression | Largest Vce at -4 dBm out | Suppression at LO -6 and 0 dBm, worse | Largest Vce at LO -6 and 0 dBm |
 |---|---|---|---|---|
-| tt | +2.25 dBm (20 ohm: +2.29) | 1.33 V (1.31) | 53.4 dBc (53.5) | 1.32 V (1.30) |
-| ss_cold | +2.18 dBm (+2.21) | 1.34 V (1.32) | 49.1 dBc (49.0) | 1.33 V (1.32) |
-| ff_hot | +2.04 dBm (+2.09) | 1.33 V (1.31) | 40.8 dBc (40.7) | 1.32 V (1.34) |
+| tt | +2.41 dBm (20 ohm: +2.46) | 1.33 V (1.31) | 54.7 dBc (54.9) | 1.32 V (1.30) |
+| ss_cold | +2.22 dBm (+2.25) | 1.34 V (1.33) | 51.5 dBc (51.5) | 1.33 V (1.32) |
+| ff_hot | +2.36 dBm (+2.42) | 1.32 V (1.31) | 43.8 dBc (43.7) | 1.32 V (1.34) |
 
-Every row holds with either driver. The stiff driver costs up to 0.05 dB
+Every row holds with either driver. The stiff driver costs up to 0.06 dB
 of compression point and adds up to 0.02 V of Vce at -4 dBm of output. Its
-20 mismatch samples at tt gave a worst of 42.8 dBc (sample 10) and
--35.75 dBm (sample 12), against 42.8 dBc and -35.8 dBm with 20 ohm.
+20 mismatch samples at tt gave a worst of 45.7 dBc (sample 7) and
+-36.10 dBm (sample 12), against 45.7 dBc and -36.12 dBm with 20 ohm.

@@ -49,17 +49,20 @@ that share and cost 48 units a group. The pair's own blocks were mended:
   halve that share's image power; it was not run with mismatch on its own.
 
 With both mends the signoff run of frieze_iq of 2026-12-25 on the
-schematic gave a worst of 42.8 dBc and -35.8 dBm over its 20 samples. The
-draws differ from those above, because the pre-gain has two more units.
+schematic gave a worst of 42.8 dBc and -35.8 dBm over its 20 samples, and
+45.7 dBc and -36.1 dBm with the quad of six units a device. The draws
+differ from those above, because the pre-gain has two more units.
 
 ## Record of 200 samples
-`make iq-mismatch` on 2026-12-25, schematic, tt, acceptance drive, 20 ohm
-EN driver, after the mend:
+`make iq-mismatch` of 2026-12-25, schematic, tt, acceptance drive, 20 ohm
+EN driver, after the mend and with the quad of six units a device:
 
 | Figure | Worst | Samples past the row | Median | Spread | Standard deviation |
 |---|---|---|---|---|---|
-| Sideband suppression | 40.0 dBc (sample 77) | 0 under 30 dBc | 50.3 dBc | 32.4 dB | 5.7 dB |
-| LO at the RF port | -34.4 dBm (sample 34) | 0 over -25 dBm | -42.7 dBm | 41.4 dB | 6.1 dB |
+| Sideband suppression | 41.7 dBc (sample 77) | 0 under 30 dBc | 51.4 dBc | 34.7 dB | 5.9 dB |
+| LO at the RF port | -35.3 dBm (sample 45) | 0 over -25 dBm | -43.7 dBm | 34.3 dB | 5.6 dB |
 
-No sample falls under 35 dBc either. The worst of 200 lies 10 dB clear of
-the 30 dBc row and 9 dB clear of the -25 dBm row.
+No sample falls under 35 dBc either. The worst of 200 lies 11.7 dB clear of
+the 30 dBc row and 10.3 dB clear of the -25 dBm row. With three quad units
+a device the same record gave 40.0 dBc (sample 77) and -34.4 dBm (sample
+34).

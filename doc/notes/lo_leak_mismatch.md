@@ -59,21 +59,24 @@ by 0.45 dB at tt. The record of the signed-off design is in the next section.
 
 ## Record
 `make mismatch` runs 200 samples at tt outside CI and prints the record.
-The signed-off design (twelve Gm units, extracted core) gave, in one run of
-`make mismatch` on this tree:
+The design with twelve Gm units a side and six quad units a device, with
+the three leaves extracted, gave in the run of 2026-12-25:
 
 | Samples | Worst | Above -25 dBm | Spread | Standard deviation |
 |---------|-------|---------------|--------|--------------------|
-| 200 | -30.7 dBm (sample 17) | 0 | 23.0 dB | 5.1 dB |
+| 200 | -31.1 dBm (sample 125) | 0 | 22.5 dB | 5.3 dB |
 
-Before the delta-Vbe sink was added to the bias bank, the same seeds gave a
+With three quad units a device and the extracted core, one run had given a
+worst of -30.7 dBm (sample 17) with a standard deviation of 5.1 dB. Before
+the delta-Vbe sink was added to the bias bank, the same seeds gave a
 worst of -32.8 dBm (sample 151) with a standard deviation of 5.0 dB. The
 sink's four units and diode take draws of their own, and the device order
 decides which draw each device takes (see below), so the two runs are not
 the same samples.
 
-Over the same 200 seeds the six-unit design on the extracted core gave a
-worst of -28.7 dBm with a standard deviation of 7.7 dB. The device order of a
-netlist decides which random draw each device takes, so the same design gives
-other samples on the schematic and on the extracted core: the six-unit design
-reached -25.0 dBm on the schematic core and -28.7 dBm on the extracted one.
+Over the same 200 seeds the design with six Gm units a side on the
+extracted core gave a worst of -28.7 dBm with a standard deviation of
+7.7 dB. The device order of a netlist decides which random draw each device
+takes, so the same design gives other samples on the schematic and on the
+extracted core: with six Gm units a side it reached -25.0 dBm on the
+schematic core and -28.7 dBm on the extracted one.

@@ -166,3 +166,35 @@ and the stab deck's eight parts at ff_hot then converged directly, so the
 pair's posts refuse the message as the mixer's do. The narrow margin is the
 hazard: a change to the pair can bring the fallback back, and the posts
 will then refuse the run.
+
+## The six-unit quad
+With the quad at six units a device, every ff_hot deck of the mixer fell
+back on gmin stepping again (tran, s22, stab, compress, the model bench's
+runs and the em bench), although the thermal nodeset still named all 83
+units. In an operating-point copy of the tran deck the direct iteration
+failed at ff_hot and at 85 C with ss models (2.375 V and 2.625 V) and tt
+models (2.375 V), and passed with ff models at 2.375 V. It failed at the
+same four with self-heating off on every unit (selft=0), so again the start
+of the circuit was at fault. The extracted leaves before the change failed
+in the same copy at 2.375 V and 85 C with tt and ss models.
+
+A nodeset on any one net of the reference loop (VB, IREF, QR's collector or
+one Gm emitter) at its exact ff_hot level started ff_hot directly, but only
+within a few millivolts: VB converged from 0.86 V to 0.872 V and failed from
+0.84 V and from 0.875 V up. Fixed levels on VB, on the 24 Gm emitters, on
+the bias bank's nets or on the core's each failed at some corner.
+Nodesets on every named net of the part and of the board at the ff_hot
+operating point started all 11 corners tried directly. At the typical
+operating point the part's own nets alone did so at all 14 corners tried
+(tt, the locked ss_cold and ff_hot, and crossings of the supply,
+temperature and models), with the same solution as the gmin-stepped one
+(VB within 0.02 uV at ff_hot and at ss, 2.375 V, 85 C).
+
+`make probes` therefore runs bench start (benches/start_op.sp: tran's board
+at rest at tt, holding only the thermal nodes) and writes
+benches/start_nodeset.inc with `python3 -m upmix.netlist start`: a nodeset
+of each of the 65 nets inside the part at its typical level, under the
+names of the extracted leaves. Every deck that takes the thermal nodeset
+also takes this one. CI rebuilds it and fails if it differs from the
+committed file. The whole-part decks (top_gain and top_compress) still
+cannot take nodesets and fall back at 85 C.

@@ -21,20 +21,22 @@ corners.
 ## Record
 The table below is written by `make twotone`, failures included, with both
 benches run at the three corners on the same tree (three leaves extracted,
-the unit straps at 2 um). The short window lies within 0.03 dB of the 1 us
-record at every corner, and both hold the 10 dBm target. In that run, with
-six benches sharing 8 cores, the short bench took 5.0, 5.4 and 9.5 minutes
-at tt, ss_cold and ff_hot, and the 1 us bench 15, 17 and 34 minutes.
+the quad at six units a device). The short window lies within 0.04 dB of
+the 1 us record at every corner, and both hold the 10 dBm target. In the
+run of 2026-12-24 (three-unit quad), with six benches sharing 8 cores, the
+short bench took 5.0, 5.4 and 9.5 minutes at tt, ss_cold and ff_hot, and
+the 1 us bench 15, 17 and 34 minutes; the run above took 24 minutes of wall
+time beside other runs.
 
 <!-- generated table twotone -->
 <!-- Generated from the run below. Do not edit by hand. -->
-Run: make twotone of 2026-12-24 (signoff sim at tt, ss_cold and ff_hot), three leaves extracted, benches twotone and twotonelong. Written by `python3 -m upmix.tables`.
+Run: make twotone of 2026-12-25, three leaves extracted, benches twotone and twotonelong. Written by `python3 -m upmix.tables`.
 
 | Corner | 95 and 105 MHz over 200 ns (dBm) | 99 and 101 MHz over 1 us (dBm) | Short minus long (dB) |
 |---|---|---|---|
-| tt | 10.72 | 10.74 | -0.02 |
-| ss_cold | 10.27 | 10.28 | -0.01 |
-| ff_hot | 10.62 | 10.65 | -0.03 |
+| tt | 11.87 | 11.90 | -0.03 |
+| ss_cold | 12.08 | 12.09 | -0.02 |
+| ff_hot | 11.41 | 11.45 | -0.04 |
 <!-- end of generated table twotone -->
 
 ## The row moves to the model fit's two-tone
@@ -52,11 +54,13 @@ The fit's window moved from 120-220 ns to 20-120 ns, so the fit's run takes
 floor stayed 36 dB under them. Read again from the twotone_fit records of
 that run (three leaves extracted):
 
-| Corner | 90 and 110 MHz, 120-220 ns (dBm) | 90 and 110 MHz, 20-120 ns (dBm) | Floor at 20-120 ns (dBm) | 99 and 101 MHz over 1 us, record above (dBm) |
+| Corner | 90 and 110 MHz, 120-220 ns (dBm) | 90 and 110 MHz, 20-120 ns (dBm) | Floor at 20-120 ns (dBm) | 99 and 101 MHz over 1 us, record of 2026-12-24 (dBm) |
 |---|---|---|---|---|
 | tt | 10.687 | 10.666 | -112.8 | 10.74 |
 | ss_cold | 10.230 | 10.211 | -116.3 | 10.28 |
 | ff_hot | 10.579 | 10.561 | -114.5 | 10.65 |
 
-The 20 MHz tone spacing reads 0.07 to 0.09 dB under the specification's
-2 MHz spacing at every corner, so the row is judged on the lower figure.
+The 20 MHz tone spacing read 0.07 to 0.09 dB under the specification's
+2 MHz spacing at every corner in those runs, and reads 0.06 to 0.10 dB
+under it with the six-unit quad (row oip3_transistors of README section 3
+against the record above), so the row is judged on the lower figure.

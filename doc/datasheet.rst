@@ -159,7 +159,7 @@ highest supply).
 
 .. Generated from the run below. Do not edit by hand.
 
-Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 8674bdd, 1367 s of wall time and 141 CPU-minutes on 8 cores), three leaves extracted, bench enable at ff_hot. Written by ``python3 -m upmix.tables``.
+Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 5a2961a, 944 s of wall time and 93 CPU-minutes on 8 cores), three leaves extracted, bench enable at ff_hot. Written by ``python3 -m upmix.tables``.
 
 .. list-table::
    :header-rows: 1
@@ -186,12 +186,12 @@ Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 8674bdd, 1367 s
      - 4
      - 7
    * - core
-     - 52
+     - 64
      - 2.42
      - 2.42
-     - 2.42
+     - 2.43
      - 32
-     - 126
+     - 131
 
 .. end of generated table disabled
 
@@ -210,8 +210,8 @@ disabled keeps VCC off the unbiased units.
 The drive at which the first HBT reaches 1.5 V of Vce is taken as the
 absolute maximum. ``make absmax`` sweeps the IF power a tone with the LO at
 -3 dBm, and the LO power with the IF at -20 dBm a tone, at each corner with
-EN driven stiffly, and interpolates the crossing (run of 2026-12-25 with the
-three leaves extracted). The ratings below lie under the least crossing of
+EN driven stiffly, and interpolates the crossing (run of 2026-12-25 on the
+tree of commit 5a2961a, three leaves extracted). The ratings below lie under the least crossing of
 the three corners.
 
 .. list-table::
@@ -251,7 +251,7 @@ ratio of every recorded strap and via array.
 
 .. Generated from the run below. Do not edit by hand.
 
-Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 8674bdd, 1367 s of wall time and 141 CPU-minutes on 8 cores), make rules, 333 straps and via arrays. Written by ``python3 -m upmix.tables``.
+Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 5a2961a, 944 s of wall time and 93 CPU-minutes on 8 cores), make rules, 333 straps and via arrays. Written by ``python3 -m upmix.tables``.
 
 .. list-table::
    :header-rows: 1
@@ -286,7 +286,7 @@ its limit and stands in the project's pending list.
 
 .. Generated from the run below. Do not edit by hand.
 
-Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 8674bdd, 1367 s of wall time and 141 CPU-minutes on 8 cores). Written by ``python3 -m upmix.tables``.
+Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 5a2961a, 944 s of wall time and 93 CPU-minutes on 8 cores). Written by ``python3 -m upmix.tables``.
 
 .. list-table::
    :header-rows: 1
@@ -301,28 +301,28 @@ Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 8674bdd, 1367 s
    * - cg_typ
      - conversion gain at 1.9 GHz, typical (main function)
      - at least -1 dB
-     - 1.66
+     - 2.01
      -
      -
      - three leaves extracted, tran
    * - cg
      - conversion gain at 1.9 GHz, every corner (main function)
      - at least -3 dB
-     - 1.66
-     - 2.18
-     - 1.05
+     - 2.01
+     - 2.72
+     - 1.32
      - three leaves extracted, tran
    * - lo_leak
      - LO at 1.8 GHz delivered to the 50 ohm RF load
      - at most -25 dBm
-     - -49.7
-     - -46.8
-     - -52.5
+     - -49.9
+     - -47.0
+     - -52.2
      - three leaves extracted, tran
    * - lo_leak_mismatch
      - LO at the RF port, every mismatch sample, worst of 20 mismatch samples
      - at most -25 dBm
-     - -34.2
+     - -38.8
      -
      -
      - three leaves extracted, tran
@@ -336,8 +336,8 @@ Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 8674bdd, 1367 s
    * - vce
      - largest collector-emitter voltage of any HBT over the run, signal included
      - at most 1.5 V
-     - 1.12
-     - 1.12
+     - 1.08
+     - 1.10
      - 1.18
      - three leaves extracted, tran
    * - power
@@ -357,37 +357,37 @@ Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 8674bdd, 1367 s
    * - oip3
      - output IP3, IF tones at 99 and 101 MHz, on the model
      - at least 6 dBm
-     - 10.7
-     - 10.3
-     - 10.6
+     - 11.8
+     - 12.1
+     - 11.4
      - model fitted in the same run, model
    * - op1db
      - output 1 dB compression point, on the model
      - at least -4 dBm
-     - -1.66
-     - -2.25
-     - -1.38
+     - -1.02
+     - -1.48
+     - -0.76
      - model fitted in the same run, model
    * - model_cg
      - model conversion gain against the transistors, absolute difference
      - at most 0.5 dB
-     - 0.033
-     - 0.033
-     - 0.026
+     - 0.03
+     - 0.03
+     - 0.02
      - model fitted in the same run, model
    * - oip3_stretch
      - output IP3 stretch goal, on the model
      - at least 10 dBm, stretch
-     - 10.7
-     - 10.3
-     - 10.6
+     - 11.8
+     - 12.1
+     - 11.4
      - model fitted in the same run, model
    * - lo_leak_stretch
      - LO leakage stretch goal
      - at most -35 dBm, stretch
-     - -49.7
-     - -46.8
-     - -52.5
+     - -49.9
+     - -47.0
+     - -52.2
      - three leaves extracted, tran
    * - disabled_current
      - VCC pin current with EN low or open, the worse
@@ -399,9 +399,9 @@ Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 8674bdd, 1367 s
    * - enable_settling
      - bias lines within 1 % of final after EN rises with a 1 ns edge
      - at most 1000 ns
-     - 420
+     - 419
      - 688
-     - 280
+     - 279
      - three leaves extracted, enable
    * - off_vce_low
      - largest Vce of any HBT with EN low
@@ -427,30 +427,30 @@ Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 8674bdd, 1367 s
    * - op1db_transistors
      - output 1 dB compression on transistors, 1.5 dB above the model row
      - at least -2.5 dBm
-     - -1.45
-     - -2.12
-     - -1.15
+     - -0.92
+     - -1.46
+     - -0.63
      - three leaves extracted, compress
    * - oip3_transistors
      - output IP3 on transistors, tones at 90 and 110 MHz over 100 ns, the model fit's run
      - at least 10 dBm
-     - 10.7
-     - 10.2
-     - 10.6
+     - 11.8
+     - 12.0
+     - 11.4
      - three leaves extracted, model
    * - compression_vce
      - largest Vce of any HBT with the output at -4 dBm
      - at most 1.5 V
-     - 1.44
-     - 1.45
+     - 1.38
+     - 1.39
      - 1.43
      - three leaves extracted, compress
    * - compression_vce_floor
      - smallest Vce of any quad or Gm unit with the output at -4 dBm
      - at least 0.3 V
-     - 0.38
-     - 0.39
      - 0.37
+     - 0.39
+     - 0.36
      - three leaves extracted, compress
    * - em_ratio
      - largest resistor current over the kit's current-density limit, EN driven stiffly
@@ -462,16 +462,16 @@ Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 8674bdd, 1367 s
    * - cg_top
      - conversion gain at 1.9 GHz with the whole part extracted, every corner
      - at least -3 dB
-     - 1.63
-     - 2.15
-     - 1.03
+     - 1.99
+     - 2.71
+     - 1.31
      - whole part extracted, top_gain
    * - cg_core
      - conversion gain at 1.9 GHz with the extracted core, every corner
      - at least -3 dB
-     - 1.78
-     - 2.32
-     - 1.17
+     - 2.09
+     - 2.80
+     - 1.41
      - core extracted, tran
    * - vb_settle
      - VB within 1 % of its final value after EN rises, bias bank alone, every corner
@@ -481,9 +481,9 @@ Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 8674bdd, 1367 s
      - 214
      - bias bank extracted, bias_settle
    * - lo_peak
-     - 1.8 GHz peak at LOP into the quad's load, LO at -3 dBm (schematic's worst less 5 %)
+     - 1.8 GHz peak at LOP into the quad's load, LO at -3 dBm
      - at least 0.15 V
-     - 0.17
+     - 0.16
      - 0.15
      - 0.17
      - LO buffer extracted, lo_peak
@@ -543,7 +543,7 @@ and the model's) are judged at -3 dBm only.
 
 .. Generated from the run below. Do not edit by hand.
 
-Run: make datasheet of 2026-12-25 (signoff sim at tt, ss_cold and ff_hot), three leaves extracted, bench lodrive. Written by ``python3 -m upmix.tables``.
+Run: make datasheet of 2026-12-25 on the tree of commit 5a2961a (signoff sim at tt, ss_cold and ff_hot), three leaves extracted, bench lodrive. Written by ``python3 -m upmix.tables``.
 
 .. list-table::
    :header-rows: 1
@@ -623,7 +623,7 @@ disabled_current and enable_settling are in the table of section 4.
 
 .. Generated from the run below. Do not edit by hand.
 
-Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 8674bdd, 1367 s of wall time and 141 CPU-minutes on 8 cores), three leaves extracted, bench enable. Written by ``python3 -m upmix.tables``.
+Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 5a2961a, 944 s of wall time and 93 CPU-minutes on 8 cores), three leaves extracted, bench enable. Written by ``python3 -m upmix.tables``.
 
 .. list-table::
    :header-rows: 1
@@ -641,7 +641,7 @@ Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 8674bdd, 1367 s
    * - EN pin current, EN high, stiff driver
      - mA
      - 2.92
-     - 2.42
+     - 2.41
      - 3.53
    * - VCC current, EN low
      - uA
@@ -804,7 +804,7 @@ section 4.
 
 .. Generated from the run below. Do not edit by hand.
 
-Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 8674bdd, 1367 s of wall time and 141 CPU-minutes on 8 cores), three leaves extracted and the model, bench model. Written by ``python3 -m upmix.tables``.
+Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 5a2961a, 944 s of wall time and 93 CPU-minutes on 8 cores), three leaves extracted and the model, bench model. Written by ``python3 -m upmix.tables``.
 
 .. list-table::
    :header-rows: 1
@@ -816,29 +816,29 @@ Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 8674bdd, 1367 s
      - ff_hot
    * - gain
      -
-     - 2.88
-     - 3.28
-     - 2.61
+     - 2.64
+     - 2.81
+     - 2.46
    * - vsat
      - V
-     - 0.34
+     - 0.35
      - 0.30
-     - 0.39
+     - 0.40
    * - c3
      -
-     - 0.24
-     - 0.25
+     - 0.26
+     - 0.28
      - 0.23
    * - vlo
      - V
-     - 0.16
-     - 0.19
-     - 0.15
+     - 0.11
+     - 0.11
+     - 0.12
    * - kft
      -
-     - 0.0076
-     - 0.011
-     - 0.0055
+     - 0.0074
+     - 0.01
+     - 0.0057
    * - rout
      - ohm
      - 32.2
@@ -846,59 +846,59 @@ Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 8674bdd, 1367 s
      - 31.6
    * - cout
      - pF
-     - 8.96
-     - 9.95
-     - 8.33
+     - 8.89
+     - 9.85
+     - 8.28
    * - IF fit residual, rms
      - dB
-     - 0.033
      - 0.026
-     - 0.032
+     - 0.026
+     - 0.022
    * - LO fit residual, rms
      - dB
-     - 0.092
-     - 0.17
-     - 0.06
+     - 0.029
+     - 0.039
+     - 0.023
    * - Conversion gain, transistors
      - dB
-     - 1.66
-     - 2.18
-     - 1.05
+     - 2.01
+     - 2.72
+     - 1.32
    * - Conversion gain, model
      - dB
-     - 1.69
-     - 2.21
-     - 1.08
+     - 2.04
+     - 2.75
+     - 1.34
    * - Output 1 dB compression, transistors
      - dBm
-     - -1.45
-     - -2.12
-     - -1.15
+     - -0.92
+     - -1.46
+     - -0.63
    * - Output 1 dB compression, model
      - dBm
-     - -1.66
-     - -2.25
-     - -1.38
+     - -1.02
+     - -1.48
+     - -0.76
    * - OIP3, transistors, tones at 90 and 110 MHz over 100 ns
      - dBm
-     - 10.7
-     - 10.2
-     - 10.6
+     - 11.8
+     - 12.0
+     - 11.4
    * - OIP3, model, tones at 99 and 101 MHz over 1 us
      - dBm
-     - 10.7
-     - 10.3
-     - 10.6
+     - 11.8
+     - 12.1
+     - 11.4
    * - LO at the RF port, transistors
      - dBm
-     - -49.8
-     - -46.8
-     - -52.5
+     - -49.9
+     - -47.0
+     - -52.2
    * - LO at the RF port, model
      - dBm
-     - -49.8
-     - -46.8
-     - -52.5
+     - -49.9
+     - -47.0
+     - -52.2
 
 .. end of generated table model
 

@@ -91,37 +91,37 @@ unmet misses its limit and stands in `signoff/pending`.
 
 <!-- generated table rows -->
 <!-- Generated from the run below. Do not edit by hand. -->
-Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 8674bdd, 1367 s of wall time and 141 CPU-minutes on 8 cores). Written by `python3 -m upmix.tables`.
+Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 5a2961a, 944 s of wall time and 93 CPU-minutes on 8 cores). Written by `python3 -m upmix.tables`.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | View, bench |
 |---|---|---|---|---|---|---|
-| cg_typ | conversion gain at 1.9 GHz, typical (main function) | at least -1 dB | 1.66 |  |  | three leaves extracted, tran |
-| cg | conversion gain at 1.9 GHz, every corner (main function) | at least -3 dB | 1.66 | 2.18 | 1.05 | three leaves extracted, tran |
-| lo_leak | LO at 1.8 GHz delivered to the 50 ohm RF load | at most -25 dBm | -49.7 | -46.8 | -52.5 | three leaves extracted, tran |
-| lo_leak_mismatch | LO at the RF port, every mismatch sample, worst of 20 mismatch samples | at most -25 dBm | -34.2 |  |  | three leaves extracted, tran |
+| cg_typ | conversion gain at 1.9 GHz, typical (main function) | at least -1 dB | 2.01 |  |  | three leaves extracted, tran |
+| cg | conversion gain at 1.9 GHz, every corner (main function) | at least -3 dB | 2.01 | 2.72 | 1.32 | three leaves extracted, tran |
+| lo_leak | LO at 1.8 GHz delivered to the 50 ohm RF load | at most -25 dBm | -49.9 | -47.0 | -52.2 | three leaves extracted, tran |
+| lo_leak_mismatch | LO at the RF port, every mismatch sample, worst of 20 mismatch samples | at most -25 dBm | -38.8 |  |  | three leaves extracted, tran |
 | s22 | output reflection at 1.9 GHz with the LO running | at most -8 dB | -12.3 | -11.8 | -11.8 | three leaves extracted, s22 |
-| vce | largest collector-emitter voltage of any HBT over the run, signal included | at most 1.5 V | 1.12 | 1.12 | 1.18 | three leaves extracted, tran |
+| vce | largest collector-emitter voltage of any HBT over the run, signal included | at most 1.5 V | 1.08 | 1.10 | 1.18 | three leaves extracted, tran |
 | power | mean power drawn from the supply, enable and reference pins | at most 100 mW | 66.7 |  |  | three leaves extracted, tran |
 | bias_pm | phase margin of the beta-helper loop in the bias mirror bank | at least 45 deg | 71.7 | 72.7 | 70.5 | three leaves extracted, stab |
-| oip3 | output IP3, IF tones at 99 and 101 MHz, on the model | at least 6 dBm | 10.7 | 10.3 | 10.6 | model fitted in the same run, model |
-| op1db | output 1 dB compression point, on the model | at least -4 dBm | -1.66 | -2.25 | -1.38 | model fitted in the same run, model |
-| model_cg | model conversion gain against the transistors, absolute difference | at most 0.5 dB | 0.033 | 0.033 | 0.026 | model fitted in the same run, model |
-| oip3_stretch | output IP3 stretch goal, on the model | at least 10 dBm, stretch | 10.7 | 10.3 | 10.6 | model fitted in the same run, model |
-| lo_leak_stretch | LO leakage stretch goal | at most -35 dBm, stretch | -49.7 | -46.8 | -52.5 | three leaves extracted, tran |
+| oip3 | output IP3, IF tones at 99 and 101 MHz, on the model | at least 6 dBm | 11.8 | 12.1 | 11.4 | model fitted in the same run, model |
+| op1db | output 1 dB compression point, on the model | at least -4 dBm | -1.02 | -1.48 | -0.76 | model fitted in the same run, model |
+| model_cg | model conversion gain against the transistors, absolute difference | at most 0.5 dB | 0.03 | 0.03 | 0.02 | model fitted in the same run, model |
+| oip3_stretch | output IP3 stretch goal, on the model | at least 10 dBm, stretch | 11.8 | 12.1 | 11.4 | model fitted in the same run, model |
+| lo_leak_stretch | LO leakage stretch goal | at most -35 dBm, stretch | -49.9 | -47.0 | -52.2 | three leaves extracted, tran |
 | disabled_current | VCC pin current with EN low or open, the worse | at most 10 uA | 0.018 | 0.015 | 0.02 | three leaves extracted, enable |
-| enable_settling | bias lines within 1 % of final after EN rises with a 1 ns edge | at most 1000 ns | 420 | 688 | 280 | three leaves extracted, enable |
+| enable_settling | bias lines within 1 % of final after EN rises with a 1 ns edge | at most 1000 ns | 419 | 688 | 279 | three leaves extracted, enable |
 | off_vce_low | largest Vce of any HBT with EN low | at most 1.5 V | 2.50 (unmet) | 2.38 (unmet) | 2.63 (unmet) | three leaves extracted, enable |
 | off_vce_open | largest Vce of any HBT with EN open | at most 1.5 V | 2.50 (unmet) | 2.38 (unmet) | 2.63 (unmet) | three leaves extracted, enable |
 | turn_on_vce | largest Vce of any HBT after EN rises, from a 20 ohm and a stiff driver | at most 1.5 V | 2.53 (unmet) | 2.41 (unmet) | 2.65 (unmet) | three leaves extracted, enable |
-| op1db_transistors | output 1 dB compression on transistors, 1.5 dB above the model row | at least -2.5 dBm | -1.45 | -2.12 | -1.15 | three leaves extracted, compress |
-| oip3_transistors | output IP3 on transistors, tones at 90 and 110 MHz over 100 ns, the model fit's run | at least 10 dBm | 10.7 | 10.2 | 10.6 | three leaves extracted, model |
-| compression_vce | largest Vce of any HBT with the output at -4 dBm | at most 1.5 V | 1.44 | 1.45 | 1.43 | three leaves extracted, compress |
-| compression_vce_floor | smallest Vce of any quad or Gm unit with the output at -4 dBm | at least 0.3 V | 0.38 | 0.39 | 0.37 | three leaves extracted, compress |
+| op1db_transistors | output 1 dB compression on transistors, 1.5 dB above the model row | at least -2.5 dBm | -0.92 | -1.46 | -0.63 | three leaves extracted, compress |
+| oip3_transistors | output IP3 on transistors, tones at 90 and 110 MHz over 100 ns, the model fit's run | at least 10 dBm | 11.8 | 12.0 | 11.4 | three leaves extracted, model |
+| compression_vce | largest Vce of any HBT with the output at -4 dBm | at most 1.5 V | 1.38 | 1.39 | 1.43 | three leaves extracted, compress |
+| compression_vce_floor | smallest Vce of any quad or Gm unit with the output at -4 dBm | at least 0.3 V | 0.37 | 0.39 | 0.36 | three leaves extracted, compress |
 | em_ratio | largest resistor current over the kit's current-density limit, EN driven stiffly | at most 0.8 | 0.61 | 0.58 | 0.74 | three leaves extracted, em |
-| cg_top | conversion gain at 1.9 GHz with the whole part extracted, every corner | at least -3 dB | 1.63 | 2.15 | 1.03 | whole part extracted, top_gain |
-| cg_core | conversion gain at 1.9 GHz with the extracted core, every corner | at least -3 dB | 1.78 | 2.32 | 1.17 | core extracted, tran |
+| cg_top | conversion gain at 1.9 GHz with the whole part extracted, every corner | at least -3 dB | 1.99 | 2.71 | 1.31 | whole part extracted, top_gain |
+| cg_core | conversion gain at 1.9 GHz with the extracted core, every corner | at least -3 dB | 2.09 | 2.80 | 1.41 | core extracted, tran |
 | vb_settle | VB within 1 % of its final value after EN rises, bias bank alone, every corner | at most 1000 ns | 358 | 641 | 214 | bias bank extracted, bias_settle |
-| lo_peak | 1.8 GHz peak at LOP into the quad's load, LO at -3 dBm (schematic's worst less 5 %) | at least 0.15 V | 0.17 | 0.15 | 0.17 | LO buffer extracted, lo_peak |
+| lo_peak | 1.8 GHz peak at LOP into the quad's load, LO at -3 dBm | at least 0.15 V | 0.16 | 0.15 | 0.17 | LO buffer extracted, lo_peak |
 <!-- end of generated table rows -->
 
 OIP3, OP1dB and the model's agreement are judged on the Verilog-A model
@@ -168,13 +168,13 @@ sums them by block at ff_hot (2.625 V).
 
 <!-- generated table disabled -->
 <!-- Generated from the run below. Do not edit by hand. -->
-Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 8674bdd, 1367 s of wall time and 141 CPU-minutes on 8 cores), three leaves extracted, bench enable at ff_hot. Written by `python3 -m upmix.tables`.
+Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 5a2961a, 944 s of wall time and 93 CPU-minutes on 8 cores), three leaves extracted, bench enable at ff_hot. Written by `python3 -m upmix.tables`.
 
 | Block | Units | EN low (V) | EN open (V) | After EN rises (V) | Units over 1.5 V, EN low or open | Longest above 1.5 V after EN rises (ns) |
 |---|---|---|---|---|---|---|
 | bias bank | 15 | 2.63 | 2.63 | 2.65 | 10 | 169 |
 | LO buffer | 4 | 2.63 | 2.63 | 2.63 | 4 | 7 |
-| core | 52 | 2.42 | 2.42 | 2.42 | 32 | 126 |
+| core | 64 | 2.42 | 2.42 | 2.43 | 32 | 131 |
 <!-- end of generated table disabled -->
 
 The SG13G2 Process Specification (section 3.1, npn13g2) gives BVCEO of 1.4 V
@@ -261,24 +261,24 @@ schematic until it is drawn.
 
 <!-- generated table iq_rows -->
 <!-- Generated from the run below. Do not edit by hand. -->
-Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 8674bdd, 1367 s of wall time and 141 CPU-minutes on 8 cores). Written by `python3 -m upmix.tables`.
+Run: make check in the clean-clone .ci/run of 2026-12-25 (commit 5a2961a, 944 s of wall time and 93 CPU-minutes on 8 cores). Written by `python3 -m upmix.tables`.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | View, bench |
 |---|---|---|---|---|---|---|
-| ssb_suppression | upper over lower sideband, LO at 1.7, 1.8 and 1.9 GHz, -3 dBm | at least 35 dBc | 52.3 | 51.6 | 43.7 | schematic, ssb |
-| ssb_suppression_lo_power | upper over lower sideband, LO at -6 and 0 dBm, 1.8 GHz | at least 30 dBc | 53.5 | 49.0 | 40.7 | schematic, lopower |
-| ssb_suppression_mismatch | upper over lower sideband, every mismatch sample, worst of 20 mismatch samples | at least 30 dBc | 42.8 |  |  | schematic, ssbmc |
-| cg | upper sideband into 50 ohm over one channel's available IF power | at least -1 dB | 3.86 | 4.69 | 3.03 | schematic, ssb |
-| lo_leak | LO at 1.8 GHz delivered to the 50 ohm RF load | at most -35 dBm | -46.8 | -44.2 | -48.7 | schematic, ssb |
-| lo_leak_mismatch | LO at the RF port, every mismatch sample, worst of 20 mismatch samples | at most -25 dBm | -35.8 |  |  | schematic, ssbmc |
+| ssb_suppression | upper over lower sideband, LO at 1.7, 1.8 and 1.9 GHz, -3 dBm | at least 35 dBc | 54.5 | 50.8 | 46.2 | schematic, ssb |
+| ssb_suppression_lo_power | upper over lower sideband, LO at -6 and 0 dBm, 1.8 GHz | at least 30 dBc | 54.9 | 51.5 | 43.7 | schematic, lopower |
+| ssb_suppression_mismatch | upper over lower sideband, every mismatch sample, worst of 20 mismatch samples | at least 30 dBc | 45.7 |  |  | schematic, ssbmc |
+| cg | upper sideband into 50 ohm over one channel's available IF power | at least -1 dB | 3.89 | 4.68 | 3.14 | schematic, ssb |
+| lo_leak | LO at 1.8 GHz delivered to the 50 ohm RF load | at most -35 dBm | -49.6 | -47.2 | -50.8 | schematic, ssb |
+| lo_leak_mismatch | LO at the RF port, every mismatch sample, worst of 20 mismatch samples | at most -25 dBm | -36.1 |  |  | schematic, ssbmc |
 | vce | largest Vce of any HBT, LO at 1.7 to 1.9 GHz and both EN drivers | at most 1.5 V | 1.31 | 1.33 | 1.30 | schematic, ssb |
 | vce_lo_power | largest Vce of any HBT, LO at -6 and 0 dBm | at most 1.5 V | 1.30 | 1.32 | 1.34 | schematic, lopower |
 | power | mean power from the supply, enable and reference pins, stiff EN driver | at most 100 mW | 93.6 |  |  | schematic, ssb |
-| op1db_transistors | upper-sideband output 1 dB compression on transistors | at least -2.5 dBm | 2.29 | 2.21 | 2.09 | schematic, compress |
-| compression_vce | largest Vce of any HBT with the upper sideband at -4 dBm | at most 1.5 V | 1.31 | 1.32 | 1.31 | schematic, compress |
+| op1db_transistors | upper-sideband output 1 dB compression on transistors | at least -2.5 dBm | 2.46 | 2.25 | 2.42 | schematic, compress |
+| compression_vce | largest Vce of any HBT with the upper sideband at -4 dBm | at most 1.5 V | 1.31 | 1.33 | 1.31 | schematic, compress |
 | s22 | output reflection at 1.9 GHz with the LO running, the worse EN driver | at most -8 dB | -12.6 | -12.1 | -12.2 | schematic, s22 |
 | bias_pm | phase margin of the beta-helper loop, the worse IF port case and EN driver | at least 45 deg | 78.7 | 79.9 | 77.1 | schematic, stab |
-| enable_settling | bias lines within 1 % of final after EN rises, four IF coupling capacitors | at most 1000 ns | 502 | 741 | 358 | schematic, enable |
+| enable_settling | bias lines within 1 % of final after EN rises, four IF coupling capacitors | at most 1000 ns | 500 | 739 | 355 | schematic, enable |
 | disabled_current | VCC pin current with EN low or open, the worse | at most 10 uA | 0.054 | 0.048 | 0.057 | schematic, enable |
 <!-- end of generated table iq_rows -->
 

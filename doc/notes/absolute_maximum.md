@@ -9,8 +9,8 @@ Nothing stated how much drive the part survives. The 1.5 V row holds up to
 tone from -20 dBm to +14 dBm with the LO at -3 dBm, and the LO power from
 -3 dBm to +18 dBm with the IF at -20 dBm a tone. At each step it takes the
 largest Vce of every unit over a 30 ns run, and it interpolates the drive at
-which the first unit reaches 1.5 V. The run of 2026-12-25 (three leaves
-extracted, quad of six units a device) gave:
+which the first unit reaches 1.5 V. The run of 2026-12-25 on the tree of
+commit 5a2961a (three leaves extracted, quad of six units a device) gave:
 
 | Corner  | IF a tone | First unit over 1.5 V | LO       | First unit over 1.5 V |
 |---------|-----------|-----------------------|----------|-----------------------|

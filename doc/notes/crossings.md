@@ -5,7 +5,8 @@
 stab, enable and compress benches once at four crossings of the
 specification's ranges with the three leaves extracted (configuration
 `signoff/crossings/frieze_upmix_crossings.toml`). The table gives its main
-figures from the run of 2026-12-25 on the tree with the six-unit quad below.
+figures from the run of 2026-12-25 on the tree of commit 5a2961a (the six-unit
+quad below).
 
 | Figure | ss_cold_high | ff_hot_low | res_slow_hbt_fast | res_fast_hbt_slow |
 |--------|--------------|------------|-------------------|-------------------|
@@ -34,8 +35,8 @@ corners to the top's tt, ss_cold and ff_hot). It steps one IF tone at
 interpolates the IF drive, the largest Vce of any HBT and the smallest Vce
 of any quad or Gm unit at 1.9 GHz output of -4 dBm. Row compression_vce_top
 holds the largest to 1.5 V and row compression_vce_floor_top the smallest
-to the project's 0.3 V. The table gives the run of 2026-12-25 (six-unit
-quad) beside the same bench on the tree before it (three units a device).
+to the project's 0.3 V. The table gives the run of 2026-12-25 on commit
+5a2961a (six-unit quad) beside the same bench on the tree before it (three units a device).
 
 | Corner | IF for -4 dBm, before / now | Largest Vce, before / now | Smallest quad or Gm Vce, before / now |
 |--------|------------------------------|---------------------------|----------------------------------------|

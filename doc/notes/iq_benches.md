@@ -49,7 +49,8 @@ sim ... --at ren=1e-3`), and its record is below.
   record is 1.2 us long, for a slowest line settled by 0.75 us.
 
 ## Record with the stiff EN driver
-`make iq-stiff` of 2026-12-25 (schematic, quad of six units a device),
+`make iq-stiff` of 2026-12-25 on the tree of commit 5a2961a (schematic,
+quad of six units a device),
 beside the same benches with the 20 ohm driver in the signoff run of
 frieze_iq on the same tree:
 

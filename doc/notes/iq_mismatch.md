@@ -54,7 +54,7 @@ schematic gave a worst of 42.8 dBc and -35.8 dBm over its 20 samples, and
 differ from those above, because the pre-gain has two more units.
 
 ## Record of 200 samples
-`make iq-mismatch` of 2026-12-25, schematic, tt, acceptance drive, 20 ohm
+`make iq-mismatch` of 2026-12-25 on the tree of commit 5a2961a, schematic, tt, acceptance drive, 20 ohm
 EN driver, after the mend and with the quad of six units a device:
 
 | Figure | Worst | Samples past the row | Median | Spread | Standard deviation |

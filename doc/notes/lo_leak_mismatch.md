@@ -60,7 +60,8 @@ by 0.45 dB at tt. The record of the signed-off design is in the next section.
 ## Record
 `make mismatch` runs 200 samples at tt outside CI and prints the record.
 The design with twelve Gm units a side and six quad units a device, with
-the three leaves extracted, gave in the run of 2026-12-25:
+the three leaves extracted, gave in the run of 2026-12-25 on the tree of
+commit 5a2961a:
 
 | Samples | Worst | Above -25 dBm | Spread | Standard deviation |
 |---------|-------|---------------|--------|--------------------|

@@ -97,3 +97,12 @@ earlier runs'.
 The clean-clone .ci/run of commit 8674bdd (shared post code, the pre-gain's
 wider emitter resistor) on the same day took 1367 s and 141 CPU-minutes
 (8384 s user and 69 s system), without the timing wrapper.
+
+## With the six-unit quad
+The clean-clone .ci/run of commit 5a2961a (quad of six units a device,
+start nodeset in every deck that takes the thermal one) took 944 s of wall
+time and 93 CPU-minutes (5483 s user and 76 s system) on 8 cores, with no
+other run on the machine. A make check of the same tree in the working
+copy, beside a nice'd whole-part bench on three cores, had taken 1340 s and
+144 CPU-minutes, so the CPU figure moves with the machine's load as much as
+with the tree. The run was not timed per process.

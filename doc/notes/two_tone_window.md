@@ -30,7 +30,7 @@ time beside other runs.
 
 <!-- generated table twotone -->
 <!-- Generated from the run below. Do not edit by hand. -->
-Run: make twotone of 2026-12-25, three leaves extracted, benches twotone and twotonelong. Written by `python3 -m upmix.tables`.
+Run: make twotone of 2026-12-25 on the tree of commit 5a2961a (signoff sim at tt, ss_cold and ff_hot), three leaves extracted, benches twotone and twotonelong. Written by `python3 -m upmix.tables`.
 
 | Corner | 95 and 105 MHz over 200 ns (dBm) | 99 and 101 MHz over 1 us (dBm) | Short minus long (dB) |
 |---|---|---|---|

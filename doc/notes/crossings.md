@@ -36,7 +36,8 @@ interpolates the IF drive, the largest Vce of any HBT and the smallest Vce
 of any quad or Gm unit at 1.9 GHz output of -4 dBm. Row compression_vce_top
 holds the largest to 1.5 V and row compression_vce_floor_top the smallest
 to the project's 0.3 V. The table gives the run of 2026-12-25 on commit
-5a2961a (six-unit quad) beside the same bench on the tree before it (three units a device).
+5a2961a (six-unit quad) beside the same bench on the tree before it (three
+units a device).
 
 | Corner | IF for -4 dBm, before / now | Largest Vce, before / now | Smallest quad or Gm Vce, before / now |
 |--------|------------------------------|---------------------------|----------------------------------------|
@@ -50,8 +51,9 @@ to the project's 0.3 V. The table gives the run of 2026-12-25 on commit
 | ff, 2.375 V, 85 C | -4.43 / -4.81 dBm | 1.390 / 1.343 V | 0.333 / 0.323 V |
 | ff, 2.625 V, 85 C (ff_hot) | -4.67 / -5.02 dBm | 1.435 / 1.428 V | 0.366 / 0.356 V |
 
-The largest Vce now lies in the quad's OUTM device on CM at the slow and
-typical corners and in the balun's CE at ff, 2.625 V and -40 C (1.486 V).
+The largest Vce now lies in the quad's OUTM device on CM at ss and 85 C,
+at tt and at ff, 2.375 V and 85 C, and in the balun's CE at ff, 2.625 V and
+-40 C (1.486 V); the other corners were not read by device.
 With -4 dBm of output no HBT passes 1.5 V at any of these nine corners.
 The quad's floor misses the project's 0.3 V at ss, 2.375 V and 85 C, as it
 did before, and stands in `signoff/pending`. The quad's DC Vce there is

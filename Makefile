@@ -170,7 +170,7 @@ FORCE:
 
 # Each block's benches once at the crossings of the specification's ranges,
 # and the compression headroom of the whole part extracted at every crossing
-# of the slow and fast models
+# of the slow and fast models, with the EN driver at 20 ohm and stiff
 crossings: probes model
 	@mkdir -p build/crossings
 	@status=0; for corner in $(CROSSINGS); do \
@@ -180,6 +180,9 @@ crossings: probes model
 	done; \
 	$(SIGNOFF) sim signoff/crossings/top_crossings.toml top_compress --corner $(TOP_CROSSINGS) \
 	  --samples 0 --out build/crossings/top > build/crossings/top.txt || status=1; \
+	$(SIGNOFF) sim signoff/crossings/top_crossings.toml top_compress --corner $(TOP_CROSSINGS) \
+	  --samples 0 --at ren=1e-3 --out build/crossings/top_stiff > build/crossings/top_stiff.txt \
+	  || status=1; \
 	grep -h '^row' build/crossings/*.txt; exit $$status
 
 # LO leakage of 200 mismatch samples at tt

@@ -8,10 +8,12 @@ frieze_upmix compression headroom on the whole extracted part
 .include $ROOT/benches/top_vce_probes.inc
 
 * Supply rail and package
+* The EN driver is 20 ohm here; make crossings also runs it stiff (ren)
+.param ren = 20
 vsup  rail 0    {vdd}
 rpkg  rail vpk  0.1
 lpkg  vpk  vcc  1n
-rend  rail enp  20
+rend  rail enp  {ren}
 vend  enp  en   0
 iref  rail iref 200u
 rref  rail iref 1meg

@@ -145,10 +145,13 @@ Enabled and settled, no HBT exceeds 1.5 V at the three corners, at the
 acceptance drive or with the output at -4 dBm (rows vce and compression_vce
 in section 4). With -4 dBm of output the same holds on the whole part
 extracted at every combination of slow or fast models, 2.375 V or 2.625 V,
-and -40 C or 85 C, and at the four crossings of the design note on crossing
-runs (``make crossings``). The largest Vce there is 1.475 V, in the quad at
-slow models, 2.625 V and 85 C, and 1.486 V, in the balun's CE at fast
-models, 2.625 V and -40 C. Typical models were run at 2.5 V and 27 C only.
+and -40 C or 85 C, with the EN driver at 20 ohm and stiff, and at the four
+crossings of the design note on crossing runs (``make crossings`` of
+2026-12-25 on commit 5a2961a, and its stiff-driver run of the same day on
+the same cells). The largest Vce there is 1.479 V, in the
+quad at slow models, 2.625 V and 85 C, and 1.486 V, in the balun's CE at
+fast models, 2.625 V and -40 C. Typical models were run at 2.5 V and 27 C
+only.
 With EN low or open no current flows, so VCC lands across every HBT whose
 collector has no other path. The table below sums, by block, the
 largest Vce with EN low and with EN open, the largest Vce after EN rises,

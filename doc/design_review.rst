@@ -388,7 +388,7 @@ names, unless the row names a record.
        output.
      - medium
      - Six quad units a device in place of three.
-     - Row compression_vce_top (``make crossings``): 1.486 V at worst, met.
+     - Row compression_vce_top (``make crossings`` of 2026-12-25): 1.486 V at worst, met.
 
 6. Findings on the quadrature mode
 ==================================

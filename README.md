@@ -195,8 +195,9 @@ coupling capacitors.
 `signoff/pending` holds the rows that are not met, each with its reason and
 best figure. Of the crossings that `make crossings` runs, the project's own
 quad floor (at least 0.3 V with -4 dBm of output) misses at slow models,
-2.375 V and 85 C, where it reads 0.285 V on the whole part extracted, as the
-design note on crossing runs records.
+2.375 V and 85 C, where it reads 0.285 V on the whole part extracted
+(`make crossings` of 2026-12-25 on commit 5a2961a), as the design note on
+crossing runs records.
 
 ## 4. Quadrature mode
 

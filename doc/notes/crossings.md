@@ -33,28 +33,33 @@ fast models (res, cap and hbt alike), 2.375 V or 2.625 V, and -40 C or 85 C
 corners to the top's tt, ss_cold and ff_hot). It steps one IF tone at
 100 MHz from -8 dBm to -2 dBm in 1 dB steps, with the LO at -3 dBm, and
 interpolates the IF drive, the largest Vce of any HBT and the smallest Vce
-of any quad or Gm unit at 1.9 GHz output of -4 dBm. Row compression_vce_top
-holds the largest to 1.5 V and row compression_vce_floor_top the smallest
-to the project's 0.3 V. The table gives the run of 2026-12-25 on commit
+of any quad or Gm unit at 1.9 GHz output of -4 dBm, once with the EN driver
+at 20 ohm and once stiff (1 mohm). Row compression_vce_top holds the
+largest to 1.5 V and row compression_vce_floor_top the smallest to the
+project's 0.3 V. The table gives the 20 ohm run of 2026-12-25 on commit
 5a2961a (six-unit quad) beside the same bench on the tree before it (three
-units a device).
+units a device), and the stiff run of the same day on the same cells.
 
-| Corner | IF for -4 dBm, before / now | Largest Vce, before / now | Smallest quad or Gm Vce, before / now |
-|--------|------------------------------|---------------------------|----------------------------------------|
-| tt, 2.5 V, 27 C | -5.28 / -5.72 dBm | 1.437 / 1.385 V | 0.379 / 0.373 V |
-| ss, 2.375 V, -40 C (ss_cold) | -5.72 / -6.43 dBm | 1.449 / 1.390 V | 0.389 / 0.394 V |
-| ss, 2.625 V, -40 C | -5.96 / -6.60 dBm | 1.472 / 1.452 V | 0.422 / 0.424 V |
-| ss, 2.375 V, 85 C | -3.42 / -4.03 dBm | 1.511 / 1.448 V | 0.290 / 0.285 V |
-| ss, 2.625 V, 85 C | -3.78 / -4.32 dBm | 1.538 / 1.475 V | 0.332 / 0.324 V |
-| ff, 2.375 V, -40 C | -6.66 / -7.07 dBm | 1.355 / 1.329 V | 0.438 / 0.435 V |
-| ff, 2.625 V, -40 C | -6.84 / -7.22 dBm | 1.495 / 1.486 V | 0.464 / 0.460 V |
-| ff, 2.375 V, 85 C | -4.43 / -4.81 dBm | 1.390 / 1.343 V | 0.333 / 0.323 V |
-| ff, 2.625 V, 85 C (ff_hot) | -4.67 / -5.02 dBm | 1.435 / 1.428 V | 0.366 / 0.356 V |
+| Corner | IF for -4 dBm, before / now | Largest Vce, before / now / stiff EN | Smallest quad or Gm Vce, before / now / stiff EN |
+|--------|------------------------------|--------------------------------------|--------------------------------------------------|
+| tt, 2.5 V, 27 C | -5.28 / -5.72 dBm | 1.437 / 1.385 / 1.389 V | 0.379 / 0.373 / 0.379 V |
+| ss, 2.375 V, -40 C (ss_cold) | -5.72 / -6.43 dBm | 1.449 / 1.390 / 1.392 V | 0.389 / 0.394 / 0.399 V |
+| ss, 2.625 V, -40 C | -5.96 / -6.60 dBm | 1.472 / 1.452 / 1.430 V | 0.422 / 0.424 / 0.430 V |
+| ss, 2.375 V, 85 C | -3.42 / -4.03 dBm | 1.511 / 1.448 / 1.452 V | 0.290 / 0.285 / 0.289 V |
+| ss, 2.625 V, 85 C | -3.78 / -4.32 dBm | 1.538 / 1.475 / 1.479 V | 0.332 / 0.324 / 0.330 V |
+| ff, 2.375 V, -40 C | -6.66 / -7.07 dBm | 1.355 / 1.329 / 1.317 V | 0.438 / 0.435 / 0.441 V |
+| ff, 2.625 V, -40 C | -6.84 / -7.22 dBm | 1.495 / 1.486 / 1.461 V | 0.464 / 0.460 / 0.466 V |
+| ff, 2.375 V, 85 C | -4.43 / -4.81 dBm | 1.390 / 1.343 / 1.348 V | 0.333 / 0.323 / 0.329 V |
+| ff, 2.625 V, 85 C (ff_hot) | -4.67 / -5.02 dBm | 1.435 / 1.428 / 1.397 V | 0.366 / 0.356 / 0.363 V |
 
 The largest Vce now lies in the quad's OUTM device on CM at ss and 85 C,
 at tt and at ff, 2.375 V and 85 C, and in the balun's CE at ff, 2.625 V and
 -40 C (1.486 V); the other corners were not read by device.
-With -4 dBm of output no HBT passes 1.5 V at any of these nine corners.
+With -4 dBm of output no HBT passes 1.5 V at any of these nine corners with
+either EN driver; the stiff driver moves the largest Vce by -31 mV to
++4 mV. At tt, ss_cold and ff_hot this record is also the stiff-driver case
+of row compression_vce, which CI runs at 20 ohm only (on the whole part
+extracted here, on the three leaves in CI).
 The quad's floor misses the project's 0.3 V at ss, 2.375 V and 85 C, as it
 did before, and stands in `signoff/pending`. The quad's DC Vce there is
 32 mV lower than at 2.625 V, and the core swings furthest there for -4 dBm

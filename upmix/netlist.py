@@ -242,39 +242,31 @@ def _vector_net(node, path, binding, globals_):
     return f"{path}.{node}"
 
 
-def _walk_devices(netlist, instances, path, binding, stack):
-    """Yield (unit name, vector nets) of every npn13G2 under instances."""
+def _walk_kit(netlist, instances, path, binding, stack):
+    """Yield (device name, cell, vector nets) of every kit device under instances."""
     for instance in instances:
         nets = [_vector_net(node, path, binding, netlist.globals) for node in instance.nodes]
         unit = f"{path}.{instance.name}" if path else instance.name
-        if instance.cell == HBT:
+        if instance.cell in KIT_PINS:
+            yield unit, instance.cell, nets
+            continue
+        if instance.cell in stack:
+            raise ValueError(f"{instance.where}: {instance.cell} instances itself")
+        child = netlist.subckts[instance.cell]
+        yield from _walk_kit(netlist, child.instances, unit,
+                             dict(zip(child.ports, nets)), stack | {instance.cell})
+
+
+def _walk_devices(netlist, instances, path, binding, stack):
+    """Yield (unit name, vector nets) of every npn13G2 under instances."""
+    for unit, cell, nets in _walk_kit(netlist, instances, path, binding, stack):
+        if cell == HBT:
             yield unit, nets
-        elif instance.cell not in KIT_PINS:
-            if instance.cell in stack:
-                raise ValueError(f"{instance.where}: {instance.cell} instances itself")
-            child = netlist.subckts[instance.cell]
-            yield from _walk_devices(netlist, child.instances, unit,
-                                     dict(zip(child.ports, nets)), stack | {instance.cell})
 
 
 def _walk(netlist, instances, path, binding, stack):
     for unit, nets in _walk_devices(netlist, instances, path, binding, stack):
         yield HbtUnit(unit, nets[0], nets[2])
-
-
-def _walk_nets(netlist, instances, path, binding, stack):
-    """Yield the vector net of every device pin under instances."""
-    for instance in instances:
-        nets = [_vector_net(node, path, binding, netlist.globals) for node in instance.nodes]
-        if instance.cell in KIT_PINS:
-            yield from nets
-            continue
-        if instance.cell in stack:
-            raise ValueError(f"{instance.where}: {instance.cell} instances itself")
-        child = netlist.subckts[instance.cell]
-        unit = f"{path}.{instance.name}" if path else instance.name
-        yield from _walk_nets(netlist, child.instances, unit,
-                              dict(zip(child.ports, nets)), stack | {instance.cell})
 
 
 def _as_netlist(files):
@@ -343,9 +335,10 @@ def part_nets(files, top, path="xdut", ports=None):
     instance = _top_instance(netlist, top, path, ports)
     prefix = f"{instance.name}."
     nets = []
-    for net in _walk_nets(netlist, [instance], "", {}, frozenset()):
-        if net.startswith(prefix) and net not in nets:
-            nets.append(net)
+    for _, _, pins in _walk_kit(netlist, [instance], "", {}, frozenset()):
+        for net in pins:
+            if net.startswith(prefix) and net not in nets:
+                nets.append(net)
     if not nets:
         raise ValueError(f"no nets inside {top}")
     return nets

@@ -527,12 +527,13 @@ BENCHES = {"tran": tran, "gain": gain, "compress": compress, "twotone": twotone,
 
 # Benches whose run log may report the thermal NaN. enable holds units with no
 # current, where no start avoids it, and cannot take the thermal nodeset
-# because ngspice crashes on tf with one. gain is the flat top cell's and the
-# core's own bench, whose node names the nodeset does not follow. In both the
-# operating point equals the settled transient (design note on the
-# operating-point NaN). compress also runs the planted Gm degeneration fault,
-# whose faulted core takes the NaN at 85 C, so make check reads the sign-off's
-# own compress logs instead.
+# because ngspice crashes on tf with one. gain (top_gain, the top's and the
+# core's own bench) and topcompress run flat extracted cells, whose node names
+# the nodesets do not follow. The
+# gmin-stepped operating point equals the settled transient (design note on
+# the operating-point NaN). compress also runs the planted Gm degeneration
+# fault, whose faulted core takes the NaN at 85 C, so make check reads the
+# sign-off's own compress logs instead.
 NAN_EXEMPT = {"enable", "gain", "compress", "topcompress"}
 
 

@@ -68,7 +68,11 @@ The top cell ``frieze_upmix`` has the ports below, in this order.
        0 ohm to 20 ohm; every figure of section 4 holds at both ends.
    * - IREF
      - input
-     - 200 uA reference current sunk by the part
+     - 200 uA reference current sunk by the part. The pin sits at
+       1.79 V, 1.93 V and 1.65 V at tt, ss_cold and ff_hot, 0.71 V,
+       0.44 V and 0.97 V under VCC, so a source fed from VCC must hold its
+       current with 0.44 V across it (operating point of bench tran, three
+       leaves extracted, commit e53a189, either EN driver).
    * - IFP, IFM
      - input
      - 100 MHz IF, 100 ohm differential, terminated on chip to VB, to be
@@ -102,7 +106,8 @@ names another.
      - 2.375
      - 2.5
      - 2.625
-   * - Junction temperature (C)
+   * - Ambient temperature (C), the simulator's, with the kit's HBT
+       self-heating on
      - -40
      - 27
      - 85
@@ -236,6 +241,23 @@ the three corners.
      - +7.9
      - +7.1
      - +7 max
+
+The ratings hold at the three corners. At 2.625 V and -40 C, where the gain
+is highest, the IF rating does not: the balun's CE reaches 1.5 V at -6.4,
+-5.8 and -5.1 dBm a tone with fast, typical and slow models, while the LO
+rating still holds (first HBT at 1.5 V at +8.6, +8.1 and +7.5 dBm). These
+are the absmax bench's runs of 2026-12-25 at those three points, three
+leaves extracted, on the tree of commit e53a189 (design note on absolute
+maximum drive). With the whole part extracted and EN at 20 ohm, -5 dBm a
+tone puts 1.58 V and 1.52 V on the CE at fast and slow models
+(``make crossings`` of the same day, same cells). Of the points run, the
+least IF at which an HBT reaches 1.5 V is -6.4 dBm a tone, at fast models,
+2.625 V and -40 C.
+
+The output 1 dB compression points of section 4 lie beyond the IF rating:
+bench compress reaches them at -1.9, -3.2 and -0.9 dBm a tone at tt,
+ss_cold and ff_hot, where the largest Vce is 1.52, 1.51 and 1.62 V
+(clean-clone ``.ci/run`` of 2026-12-25, commit e53a189).
 
 3.4 Current density
 -------------------

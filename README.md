@@ -10,8 +10,8 @@ mode that the single-ended LO drive leaves on the core outputs. Its emitter
 follower (EF) pushes the output node from OUTP. Its degenerated common-emitter
 stage (CE) pulls the node from the midpoint of the OUTM load. The
 degeneration R12 equalizes both paths at 1.8 GHz. The circuit uses only
-npn13G2, rppd, rsil and cap_cmim and runs from 2.375 V to 2.625 V over -40 C
-to 85 C.
+npn13G2, rppd, rsil and cap_cmim and runs from 2.375 V to 2.625 V at an
+ambient of -40 C to 85 C.
 
 ## 1. Block diagram
 
@@ -60,7 +60,7 @@ The top cell has the ports below, in this order.
 | VEE  | ground | core, balun, bias and substrate ground |
 | VEELO | ground | return of the LO termination and the LO buffer emitters |
 | EN   | input | at the VCC level enables, low or open disables. EN feeds the replica lines and the EN follower and sources 2.4 mA to 3.5 mA when high (ss_cold to ff_hot, stiff driver). It must be driven from the VCC rail through 0 ohm to 20 ohm, and every row holds at both ends |
-| IREF | input | 200 uA reference current sunk by the part |
+| IREF | input | 200 uA reference current sunk by the part. The pin sits at 1.79 V, 1.93 V and 1.65 V (tt, ss_cold, ff_hot), 0.71 V, 0.44 V and 0.97 V under VCC, so a source fed from VCC must hold its current with 0.44 V across it (operating point of bench tran, three leaves extracted, commit e53a189) |
 | IFP, IFM | input | 100 MHz IF, 100 ohm differential, terminated to VB, to be AC-coupled (1 nF on the benches) |
 | LO   | input | 1.8 GHz, 50 ohm, DC-grounded through its termination to VEELO |
 | RF   | output | 1.9 GHz, about 32 ohm source, AC-coupled on chip |
@@ -240,7 +240,8 @@ The ports are those of the single mixer with a second IF pair.
 
 | Port | Direction | Description |
 |------|-----------|-------------|
-| VCC, VEE, VEELO, EN, IREF | | as frieze_upmix |
+| VCC, VEE, VEELO, EN | | as frieze_upmix |
+| IREF | input | 200 uA sunk, the pin at 1.77 V, 1.91 V and 1.63 V (tt, ss_cold, ff_hot), at least 0.46 V under VCC (operating point of bench ssb, commit e53a189) |
 | IFIP, IFIM | input | in-phase 100 MHz IF, 100 ohm differential, terminated to VB, AC-coupled |
 | IFQP, IFQM | input | quadrature 100 MHz IF, lagging I by 90 degrees for the upper sideband, 100 ohm differential, terminated to VB, AC-coupled |
 | LO | input | 1.8 GHz single-ended, 50 ohm, DC-grounded to VEELO |

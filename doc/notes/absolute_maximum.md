@@ -27,3 +27,24 @@ The datasheet therefore rates the IF at -5 dBm available a tone and the LO
 at +7 dBm, each with the other at its acceptance drive. Both lie above the
 acceptance drive (IF -20 dBm, LO -3 dBm) and the IF rating lies under the
 input 1 dB compression point.
+
+## At 2.625 V and -40 C
+The three corners leave out 2.625 V at -40 C, where the gain is highest.
+The absmax bench was run there on 2026-12-25, three leaves extracted, on
+the tree of commit e53a189: with slow models as corner ss_cold_high of
+`signoff/crossings/frieze_upmix_crossings.toml`, with fast and typical
+models from a scratch configuration outside the tree that includes
+`signoff/frieze_upmix.toml` and adds the same corner with process ff and
+res, cap and hbt bcs, and with process tt and the kit's typical models.
+
+| Models | IF a tone | First unit over 1.5 V | LO       | First unit over 1.5 V |
+|--------|-----------|-----------------------|----------|-----------------------|
+| fast   | -6.4 dBm  | balun CE              | +8.6 dBm | LO buffer             |
+| typical| -5.8 dBm  | balun CE              | +8.1 dBm | LO buffer             |
+| slow   | -5.1 dBm  | balun CE              | +7.5 dBm | LO buffer             |
+
+The IF rating of -5 dBm therefore holds at the three corners only; the LO
+rating of +7 dBm holds at these points too. The whole-part record of
+`make crossings` (same day, same cells, EN at 20 ohm) puts 1.58 V and
+1.52 V on the balun's CE at -5 dBm a tone with fast and slow models. The
+ratings were kept and the datasheet states where the IF rating stops.

@@ -257,7 +257,8 @@ least IF at which an HBT reaches 1.5 V is -6.4 dBm a tone, at fast models,
 The output 1 dB compression points of section 4 lie beyond the IF rating:
 bench compress reaches them at -1.9, -3.2 and -0.9 dBm a tone at tt,
 ss_cold and ff_hot, where the largest Vce is 1.52, 1.51 and 1.62 V
-(clean-clone ``.ci/run`` of 2026-12-25, commit e53a189).
+(three leaves extracted, clean-clone ``.ci/run`` of 2026-12-25, commit
+e53a189).
 
 3.4 Current density
 -------------------

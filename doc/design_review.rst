@@ -390,11 +390,12 @@ names, unless the row names a record.
      - Six quad units a device in place of three.
      - Row compression_vce_top (``make crossings`` of 2026-12-25): 1.486 V at worst, met.
    * - 37
-     - The documents left out the IREF pin's voltage, that the temperature
-       is the ambient, and where the drive ratings stop.
+     - IREF's voltage, the temperature's meaning and the ratings' limits
+       went unstated.
      - low
      - Stated in the port tables and datasheet sections 3.1 and 3.3.
-     - The documents.
+     - Absmax bench at 2.625 V, -40 C (2026-12-25): IF rating exceeded,
+       stated; LO rating met.
 
 6. Findings on the quadrature mode
 ==================================

@@ -241,7 +241,7 @@ The ports are those of the single mixer with a second IF pair.
 | Port | Direction | Description |
 |------|-----------|-------------|
 | VCC, VEE, VEELO, EN | | as frieze_upmix |
-| IREF | input | 200 uA sunk, the pin at 1.77 V, 1.91 V and 1.63 V (tt, ss_cold, ff_hot), at least 0.46 V under VCC (operating point of bench ssb, commit e53a189) |
+| IREF | input | 200 uA sunk, the pin at 1.77 V, 1.91 V and 1.63 V (tt, ss_cold, ff_hot), at least 0.46 V under VCC (operating point of bench ssb, schematic, commit e53a189) |
 | IFIP, IFIM | input | in-phase 100 MHz IF, 100 ohm differential, terminated to VB, AC-coupled |
 | IFQP, IFQM | input | quadrature 100 MHz IF, lagging I by 90 degrees for the upper sideband, 100 ohm differential, terminated to VB, AC-coupled |
 | LO | input | 1.8 GHz single-ended, 50 ohm, DC-grounded to VEELO |

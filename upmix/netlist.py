@@ -551,6 +551,14 @@ def _binding(pairs):
     return ports
 
 
+def _cell_files(cells, replace):
+    """The cells' .sp files, with the subcircuits of the replace files swapped in."""
+    files = sorted(cells.glob("*.sp"))
+    if not files:
+        raise ValueError(f"{cells}: no .sp files")
+    return replace_subckts(read_netlist(files), replace)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="python3 -m upmix.netlist")
@@ -586,14 +594,11 @@ def main(argv=None):
 
     args = parser.parse_args(argv)
     try:
+        command = shlex.join(["python3", "-m", "upmix.netlist", *argv])
         if args.command == "probes":
-            files = sorted(args.cells.glob("*.sp"))
-            if not files:
-                raise ValueError(f"{args.cells}: no .sp files")
-            files = replace_subckts(read_netlist(files), args.replace)
+            files = _cell_files(args.cells, args.replace)
             units = hbt_units(files, args.top, args.instance, _binding(args.bind))
             units_path = args.units or args.out.with_name("vce_units.csv")
-            command = shlex.join(["python3", "-m", "upmix.netlist", *argv])
             write_probes(units, args.out, units_path, command)
             if args.enable:
                 bases = hbt_bases(files, args.top, args.instance, _binding(args.bind))
@@ -603,12 +608,8 @@ def main(argv=None):
             print(f"{len(units)} units, {len(probe_vectors(units))} vectors: "
                   f"{args.out} {units_path}")
         elif args.command == "start":
-            files = sorted(args.cells.glob("*.sp"))
-            if not files:
-                raise ValueError(f"{args.cells}: no .sp files")
-            files = replace_subckts(read_netlist(files), args.replace)
+            files = _cell_files(args.cells, args.replace)
             nets = part_nets(files, args.top, args.instance)
-            command = shlex.join(["python3", "-m", "upmix.netlist", *argv])
             write_start_nodeset(nets, read_printed(args.op), args.out, command)
             print(f"{len(nets)} nets: {args.out}")
         else:

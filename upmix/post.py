@@ -529,11 +529,10 @@ BENCHES = {"tran": tran, "gain": gain, "compress": compress, "twotone": twotone,
 # current, where no start avoids it, and cannot take the thermal nodeset
 # because ngspice crashes on tf with one. gain (top_gain, the top's and the
 # core's own bench) and topcompress run flat extracted cells, whose node names
-# the nodesets do not follow. The
-# gmin-stepped operating point equals the settled transient (design note on
-# the operating-point NaN). compress also runs the planted Gm degeneration
-# fault, whose faulted core takes the NaN at 85 C, so make check reads the
-# sign-off's own compress logs instead.
+# the nodesets do not follow. The gmin-stepped operating point equals the
+# settled transient (design note on the operating-point NaN). compress also
+# runs the planted Gm degeneration fault, whose faulted core takes the NaN at
+# 85 C, so make check reads the sign-off's own compress logs instead.
 NAN_EXEMPT = {"enable", "gain", "compress", "topcompress"}
 
 
